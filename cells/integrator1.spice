@@ -1,0 +1,145 @@
+* First integrator: input sampling, DAC and OTA1 with its CMFB
+
+* DAC unit with its reference switches. up_select high takes vrefp in phi2d, low takes vrefn.
+.subckt dac_unit inner up_select phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss
+xcap inner outer sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+* unit Cu = 80 fF, sets U = 0.8 V Cu / Ci1
+xreset outer phi1d_boost vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* boosted gate, 80 fF settles in well under 1 ns
+xrefp outer gate_refp vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low threshold because vrefp leaves only 1.3 V of gate drive at 1.62 V and -40 C
+xrefn outer gate_refn vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vrefn at 0.5 V gives a full volt of gate drive
+
+* reference gating
+xnand_p gate_refp up_select vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnand_p2 gate_refp phi2d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnand_n gate_refp up_select stack_nand vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnand_n2 stack_nand phi2d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnor_p stack_nor up_select vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnor_p2 gate_refn phi2d_b stack_nor vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnor_n gate_refn up_select vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnor_n2 gate_refn phi2d_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum gates, each drives one switch
+
+cwire_outer outer vss 8f
+* bottom-plate parasitic and wire estimate
+cwire_gates gate_refp vss 1f
+cwire_gaten gate_refn vss 1f
+.ends dac_unit
+
+* Minimum inverter for the sel path
+.subckt sel_inverter in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=2.16 ps=2.16
+* drives four gate inputs of the DAC units
+cwire_out out vss 2f
+.ends sel_inverter
+
+.subckt integrator1 vinp vinn up un ota_outp ota_outn x1p x1n vcm vcmi vrefp vrefn
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost ibias vdd vss
+
+* input sampling
+xinput_p vinp up phi1d phi1d_b vdd vss bootstrap_switch
+xinput_n vinn un phi1d phi1d_b vdd vss bootstrap_switch
+xreset_up up phi2d_boost vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreset_un un phi2d_boost vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 150 ohm into Cs1 plus the summers' u units, 1.6 pF
+
+* Cs1, seven units per side
+xcs_p1 sample_p up sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xcs_p2 sample_p up sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xcs_p3 sample_p up sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xcs_p4 sample_p up sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xcs_p5 sample_p up sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xcs_p6 sample_p up sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xcs_p7 sample_p up sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xcs_n1 sample_n un sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xcs_n2 sample_n un sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xcs_n3 sample_n un sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xcs_n4 sample_n un sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xcs_n5 sample_n un sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xcs_n6 sample_n un sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xcs_n7 sample_n un sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+
+* inner plates: vcmi in phi1, summing node in phi2
+xinner_p sample_p phi1 vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinner_n sample_n phi1 vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1.3 pF to vcmi within the slow phi1
+xtransfer_p sample_p phi2 summing_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtransfer_n sample_n phi2 summing_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* in the loop: about 100 ohm with 1.3 pF puts its pole near 1.2 GHz
+
+* Ci1, seven units per side, from the summing node to the output plate
+xci_p1 summing_p x1p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xci_p2 summing_p x1p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xci_p3 summing_p x1p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xci_p4 summing_p x1p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xci_p5 summing_p x1p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xci_p6 summing_p x1p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xci_p7 summing_p x1p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xci_n1 summing_n x1n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xci_n2 summing_n x1n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xci_n3 summing_n x1n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xci_n4 summing_n x1n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xci_n5 summing_n x1n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xci_n6 summing_n x1n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xci_n7 summing_n x1n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+
+* The p path feeds the OTA's inverting input, so x1p rises with vinp.
+xota summing_n summing_p ota_outp ota_outn x1p x1n vcm ibias phi1 phi1_b phi2 phi2_b phi1d_boost phi2d_boost vdd vss ota1
+
+* sel buffers
+xsel_b0 sel0 sel_b0 vdd vss sel_inverter
+xsel_b1 sel1 sel_b1 vdd vss sel_inverter
+xsel_b2 sel2 sel_b2 vdd vss sel_inverter
+xsel_b3 sel3 sel_b3 vdd vss sel_inverter
+xsel_b4 sel4 sel_b4 vdd vss sel_inverter
+xsel_b5 sel5 sel_b5 vdd vss sel_inverter
+xsel_b6 sel6 sel_b6 vdd vss sel_inverter
+xsel_b7 sel7 sel_b7 vdd vss sel_inverter
+xsel_a0 sel_b0 sel_a0 vdd vss sel_inverter
+xsel_a1 sel_b1 sel_a1 vdd vss sel_inverter
+xsel_a2 sel_b2 sel_a2 vdd vss sel_inverter
+xsel_a3 sel_b3 sel_a3 vdd vss sel_inverter
+xsel_a4 sel_b4 sel_a4 vdd vss sel_inverter
+xsel_a5 sel_b5 sel_a5 vdd vss sel_inverter
+xsel_a6 sel_b6 sel_a6 vdd vss sel_inverter
+xsel_a7 sel_b7 sel_a7 vdd vss sel_inverter
+
+* DAC, positive side: a selected unit takes vrefp
+xdac_p0 sample_p sel_a0 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p1 sample_p sel_a1 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p2 sample_p sel_a2 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p3 sample_p sel_a3 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p4 sample_p sel_a4 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p5 sample_p sel_a5 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p6 sample_p sel_a6 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p7 sample_p sel_a7 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p8 sample_p vdd phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+
+* DAC, negative side: a selected unit takes vrefn
+xdac_n0 sample_n sel_b0 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n1 sample_n sel_b1 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n2 sample_n sel_b2 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n3 sample_n sel_b3 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n4 sample_n sel_b4 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n5 sample_n sel_b5 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n6 sample_n sel_b6 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n7 sample_n sel_b7 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n8 sample_n vss phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+* The fixed unit takes the same sense as a selected one, so k selected units give 2k - 7 units of U.
+
+cwire_up up vss 30f
+cwire_un un vss 30f
+* input route to the summers, estimate
+cwire_sample_p sample_p vss 15f
+cwire_sample_n sample_n vss 15f
+cwire_summing_p summing_p vss 10f
+cwire_summing_n summing_n vss 10f
+cwire_x1p x1p vss 20f
+cwire_x1n x1n vss 20f
+cwire_outp ota_outp vss 5f
+cwire_outn ota_outn vss 5f
+.ends integrator1

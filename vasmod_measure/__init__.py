@@ -1,0 +1,1 @@
+"""Measurements of the vasmod benches, read from ngspice rawfiles."""

@@ -1,0 +1,184 @@
+"""Whole modulator on transistors with the DWA logic cosimulated: mean code, start-up, power."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .ngspice import SimulationError, run_deck
+from .rawfile import RawfileError, read_rawfile
+
+PERIOD = 50e-9
+RAMP = 100e-9
+CLOCKS = 288
+SETTLE_CLOCKS = 32
+INPUT_FS = 0.25
+FULL_SCALE = 0.8
+VCM = 0.9
+VREFP = 1.3
+VREFN = 0.5
+CM_TOLERANCE = 0.05
+LEVELS = 8
+
+ROOT = Path(__file__).resolve().parent.parent
+UPPER_CELLS = ["integrator1", "integrator2", "quantizer", "vasmod"]
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def clock_edges(count):
+    """Rising edges of the bench clock, the first one a full period after the ramp."""
+    return RAMP + PERIOD * (1 + np.arange(count))
+
+
+def sample(time, wave, at):
+    if at[0] < time[0] or at[-1] > time[-1]:
+        raise MeasurementError(f"a sample at {at[-1]:.3e} s lies outside the run, which ends at {time[-1]:.3e} s")
+    return np.interp(at, time, wave)
+
+
+def codes(time, therms, at, vdd):
+    """Output level of each clock in full-scale units, from the thermometer outputs sampled at the given times."""
+    ones = sum((sample(time, therm, at) > vdd / 2).astype(int) for therm in therms)
+    return (2 * ones - (LEVELS - 1)) / (LEVELS - 1)
+
+
+def code_error(levels, input_fs):
+    window = levels[SETTLE_CLOCKS:SETTLE_CLOCKS + 256]
+    if len(window) < 256:
+        raise MeasurementError(f"only {len(window)} clocks after start-up, 256 needed")
+    return abs(window.mean() - input_fs), window.mean()
+
+
+def startup_clocks(common_modes, vcm, tolerance=CM_TOLERANCE):
+    """Clocks from the start of the ramp until every common mode stays within tolerance of vcm."""
+    outside = np.zeros(len(common_modes[0]), dtype=bool)
+    for mode in common_modes:
+        outside |= np.abs(np.asarray(mode) - vcm) > tolerance
+    if outside[-1]:
+        raise MeasurementError("a common mode is still off vcm at the last clock")
+    last_outside = np.flatnonzero(outside)
+    first_good = last_outside[-1] + 1 if len(last_outside) else 0
+    return first_good + 1 + RAMP / PERIOD
+
+
+def mean_power(time, supplies, start, stop):
+    """Mean power delivered by the given (voltage, source current) pairs between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasurementError("no points inside the power window")
+    total = 0.0
+    for voltage, current in supplies:
+        power = -np.asarray(voltage)[inside] * np.asarray(current)[inside]
+        total += np.trapezoid(power, time[inside]) / (time[inside][-1] - time[inside][0])
+    return total
+
+
+def deck(header, netlist, vvp, vdd):
+    includes = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in UPPER_CELLS)
+    differential = INPUT_FS * FULL_SCALE
+    stop = RAMP + PERIOD * (CLOCKS + 1.2)
+    ramp = f"{RAMP:.4g}"
+    return f"""vasmod modulator, +{INPUT_FS} FS DC
+.include {header}
+.include {netlist}
+{includes}
+
+* supplies and references ramp from zero
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vrefp_source vrefp_bench 0 pwl(0 0 {ramp} {VREFP})
+rrefp vrefp_bench vrefp 10
+vrefn_source vrefn_bench 0 pwl(0 0 {ramp} {VREFN})
+rrefn vrefn_bench vrefn 10
+vcm_source vcm_bench 0 pwl(0 0 {ramp} {VCM})
+rcm vcm_bench vcm 10
+ibias_source vdd ibias pwl(0 0 {ramp} 20u)
+
+* input through 50 ohm
+vinp_source vinp_bench 0 pwl(0 0 {ramp} {VCM + differential / 2})
+rinp vinp_bench vinp 50
+vinn_source vinn_bench 0 pwl(0 0 {ramp} {VCM - differential / 2})
+rinn vinn_bench vinn 50
+
+* 20 MHz clock, 0.2 ns edges, 50 ohm
+vclk_source clk_bench 0 pulse(0 {vdd} {ramp} 0.2n 0.2n 24.8n 50n)
+rclk clk_bench clk 50
+
+* rst_n low through the ramp and one clock
+vrst_source rst_n 0 pwl(0 0 {RAMP + PERIOD:.4g} 0 {RAMP + PERIOD + 0.2e-9:.4g} {vdd})
+vdwa_en dwa_en 0 {vdd}
+
+xdut vinp vinn vrefp vrefn vcm ibias clk
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 phi1 vdd 0 vasmod
+
+* DWA logic through one-threshold bridges; the bridge delays stand for its 1.5 ns budget
+abridge_in [phi1 rst_n dwa_en therm6 therm5 therm4 therm3 therm2 therm1 therm0]
++ [dphi1 drst_n ddwa_en dtherm6 dtherm5 dtherm4 dtherm3 dtherm2 dtherm1 dtherm0] to_logic
+.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1.2n fall_delay=1.2n
+adwa [dphi1 drst_n ddwa_en dtherm6 dtherm5 dtherm4 dtherm3 dtherm2 dtherm1 dtherm0]
++ [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] dwa_logic
+.model dwa_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
+abridge_out [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] [sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
+
+.save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(vdd) v(vrefp) v(vrefn)
+.save i(vsupply) i(vrefp_source) i(vrefn_source)
+.option interp
+.tran 0.1n {stop:.6g} 0 0.5n
+.end
+"""
+
+
+def compile_logic(folder):
+    vvp = folder / "dwa.vvp"
+    sources = [ROOT / "rtl" / "dwa.sv", ROOT / "benches" / "dwa_cosim.sv"]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, sources)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog failed: {done.stderr.strip()}")
+    return vvp
+
+
+def measure(raw, vdd):
+    time = raw.time
+    edges = clock_edges(CLOCKS)
+    therms = [raw.real(f"v(therm{index})") for index in range(LEVELS - 1)]
+    levels = codes(time, therms, edges + 0.5e-9, vdd)
+    error, mean = code_error(levels, INPUT_FS)
+    common_x1 = sample(time, (raw.real("v(xdut.x1p)") + raw.real("v(xdut.x1n)")) / 2, edges)
+    common_x2 = sample(time, (raw.real("v(xdut.x2p)") + raw.real("v(xdut.x2n)")) / 2, edges)
+    startup = startup_clocks([common_x1, common_x2], VCM)
+    start, stop = edges[SETTLE_CLOCKS - 1], edges[-1]
+    power = mean_power(time, [(raw.real("v(vdd)"), raw.real("i(vsupply)")),
+                              (raw.real("v(vrefp)"), raw.real("i(vrefp_source)")),
+                              (raw.real("v(vrefn)"), raw.real("i(vrefn_source)"))], start, stop)
+    return {"code_error_fs": error, "mean_code_fs": mean, "startup_clocks": startup, "power_mw": power * 1e3}
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"modulator: {missing} is not set; run this bench through signoff", file=sys.stderr)
+        return 2
+    try:
+        vvp = compile_logic(folder)
+        raw = read_rawfile(run_deck(deck(header, netlist, vvp, vdd), folder, "modulator"))
+        figures = measure(raw, vdd)
+    except (SimulationError, RawfileError, MeasurementError) as error:
+        print(f"modulator: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

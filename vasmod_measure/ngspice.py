@@ -1,0 +1,41 @@
+"""Batch ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .rawfile import read_rawfile
+
+
+class SimulationError(Exception):
+    pass
+
+
+ERROR_LINE = re.compile(r"(?m)^\s*(?:(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:).*$|^.*(?:simulation\(s\) aborted|Timestep too small|"
+                        r"Unable to open input file|no such command|Too (?:few|many) parameters for subcircuit).*$")
+
+
+def run_deck(deck_text, folder, name):
+    """Run one deck in batch mode and return the path of the rawfile it wrote."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    raw = folder / f"{name}.raw"
+    log = folder / f"{name}.log"
+    raw.unlink(missing_ok=True)
+    deck.write_text(deck_text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if "SPICE_USERINIT_DIR" not in environment:
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    done = subprocess.run(["ngspice", "-b", "-r", raw.name, deck.name], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode}; see {log}")
+    if match := ERROR_LINE.search(done.stdout):
+        raise SimulationError(f"ngspice printed '{match[0].strip()}'; see {log}")
+    if not raw.exists():
+        raise SimulationError(f"ngspice wrote no rawfile; see {log}")
+    read_rawfile(raw)
+    return raw
