@@ -1,0 +1,35 @@
+CONFIG := signoff/vasmod.toml
+SIGNOFF_SIM := signoff sim $(CONFIG)
+
+.PHONY: typ corners mc switches layout extract model sndr datasheet test signoff
+
+# whole modulator at the typical corner, DWA cosimulated
+typ:
+	$(SIGNOFF_SIM) modulator --corner tt
+
+# every bench at every corner of the lock, without mismatch samples
+corners:
+	$(SIGNOFF_SIM) modulator ota1 ota2 settling quantizer --samples 0
+
+# the yield rows: 30 fixed-seed mismatch samples at ss_hot
+mc:
+	$(SIGNOFF_SIM) settling quantizer --corner ss_hot --samples 30
+
+# on-resistance of the bootstrapped and boosted switches against node voltage
+switches:
+	$(SIGNOFF_SIM) switches
+
+test:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+layout extract:
+	@echo "make $@: the first-integrator layout is not drawn yet (signoff/pending lists it)"; exit 1
+
+model sndr:
+	@echo "make $@: the real-number model is not written yet (signoff/pending lists it)"; exit 1
+
+datasheet:
+	@echo "make datasheet: the datasheet generator is not written yet (signoff/pending lists it)"; exit 1

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and the plan was fixed where a
+fault could be shown with a concrete case. A second reading of the fixed plan found two
+more cases in the stability and settling benches. This table keeps the result: each
+failing case, its severity, the fix and the bench or run that covers it. "Runs now"
+means the covering bench is in ``signoff run`` today. Later parts are listed in
+``signoff/pending`` until they exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Threshold capacitors of 2j units swing 1.6 V against 7 signal units, so the
+       trips land at 457, 914 and 1371 mV. The DC function row still reads 0.25 FS.
+     - high
+     - j switched units per side plus 3 - j fixed units, so every network has the same
+       capacitance and the trip is at 2jU.
+     - quantizer bench, offset_steps and each comparator's offset at every corner (runs now)
+   * - DR2
+     - vcm on the integrators' virtual grounds in phi1 makes both integrators sample in
+       the same phase, with loop poles on the unit circle at fs/6.
+     - high
+     - Inner plates go to vcmi in each integrator's own sampling phase. No summing node
+       is switched in its integrating phase.
+     - modulator bench at tt (function_typ), ota2 deck in phi1 (runs now)
+   * - DR3
+     - A fixed DAC unit on vrefp on both sides gives levels of (2k - 8)U, a mean code of
+       0.393 FS at +0.25 FS and a common-mode kick every clock.
+     - high
+     - The fixed unit takes vrefp on the positive side and vrefn on the negative side,
+       as a selected unit does.
+     - modulator bench (function_typ, runs now). The DAC case with sel = 0 (+7U step)
+       and all ones (-9U) was run once on the integrator with an ideal amplifier and is
+       not yet a bench. The model's agreement row comes with the model.
+   * - DR4
+     - At 1.62 V and -40 C no kit switch conducts near 0.9 V, so vcm, input, CMFB and
+       summer switches all fail at ss_cold.
+     - high
+     - vcmi of 0.3 V with PMOS input pairs, bootstrapped input switches, NMOS switches
+       with clock-boosted gates near vcm, summer top plates reset to vdd.
+     - settling and modulator (startup_clocks) at ss_cold (runs now), ``make switches``
+       for on-resistance from 0.4 to 1.4 V at every corner (recorded, not in CI)
+   * - DR5
+     - Clock delays of 1.9 times typical shrink phi1 to about 13 ns and phi2 to about
+       19.5 ns at ss_cold.
+     - high
+     - d = 3.5, g1 = 4.5 and g2 = 0.5 ns at typical, made as differences of delays so
+       that the gaps scale with the corner.
+     - settling deck prints phi1, g1, phi2 and g2 beside window_margin_ns at every
+       corner (runs now)
+   * - DR6
+     - The offset budget left out the threshold capacitors. At the outer networks'
+       attenuation of 4.56 a comparator sized for 7.7 mV passes all 210 draws only
+       about 60% of the time.
+     - medium
+     - Equal threshold capacitance in every network, about 6.4 mV budget at the
+       comparator, input pair of about 12 um^2, the 1 mV overdrive applied at the
+       summer input.
+     - quantizer bench with 30 samples at ss_hot, each comparator's offset and delay
+       (runs now)
+   * - DR7
+     - The first phi1 edge comes before the first strobe. Unknown latch outputs make
+       Icarus hold x in the pointer for good.
+     - high
+     - Reset releases on the second phi1 edge, rst_n is held low through the ramp and
+       one clock, bridges use one threshold.
+     - modulator bench (startup_clocks) at every corner (runs now), dwa_reset (later)
+   * - DR8
+     - A loop of 3 ns time constant at 55 degrees settles to 0.5% in 25.6 ns, and at 60
+       degrees in 22.1 ns. Both pass the phase-margin rows.
+     - high
+     - At least 65 degrees in phi2 at 185 MHz or more, settling error taken against the
+       settled value.
+     - ota1 and settling decks at ss_hot and ss_cold (runs now)
+   * - DR9
+     - In phi1 the first OTA drives about 1 pF of summers at a feedback factor of 0.85,
+       where a phi2-only compensation leaves 28 to 36 degrees.
+     - medium
+     - Compensate for both phases.
+     - ota1 deck prints phase_margin_phi1_deg as a design figure (runs now)
+   * - DR10
+     - A binary pointer needs three multiplexer levels, about 2.9 ns at the slow corner
+       with derate, against 1.5 ns.
+     - medium
+     - One-hot pointer ring, one AND-OR level from therm to sel.
+     - dwa_flow slack and a one-hot case in dwa_bench (later)
+   * - DR11
+     - The whole circuit at 288 clocks costs 5 to 15 minutes a corner, and a model fault
+       in the modulator bench would rerun it everywhere.
+     - medium
+     - The model's SNDR moves to a model bench of block runs, the quantizer search runs
+       in one transient, every bench's time is recorded.
+     - CI wall time and bench times in the README (runs now)
+   * - R1
+     - With the CMFB sense capacitors on the OTA output, a probe between the OTA and
+       the integrating capacitors leaves the CMFB loop closed, so the common-mode row
+       can pass while the real loop rings.
+     - high
+     - The sense capacitors hang on the integrating-capacitor side of the break in both
+       integrators, through the OTA cell's own sense ports.
+     - ota1 and ota2 decks, cm_phase_margin_deg (runs now)
+   * - R2
+     - A settling drive of a fraction of a step never slews, and a final value taken at
+       the end of phi2 hides a slow OTA (3.6% off at 20 ns reads 0.3%).
+     - high
+     - Drive u - v of +457 and -457 mV so that x1 moves between -1 and +1 step, and
+       take the final value from a run with phi2 stretched.
+     - settling deck (runs now)
