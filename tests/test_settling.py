@@ -1,0 +1,203 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import numpy as np
+import pytest
+
+from rawfiles import write_rawfile
+from vasmod_measure import settling
+from vasmod_measure.settling import MeasurementError, load, measure
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+TCLK = 2e-9
+STEP = 0.457  # x1 moves between -1 and +1 step
+# Known timing of the synthetic phases, in ns from the clock edges.
+D, G1, G2 = 3.5, 4.5, 0.5
+STROBE_LAG, COMPARATOR = 0.2, 1.2
+SEL_LAG, SEL_A, SEL_B, GATE = 1.0, 0.1, 0.05, 0.05
+
+
+def pulses(time, intervals):
+    """0 / VDD with 0.1 ns edges whose midpoints are the interval ends."""
+    out = np.zeros_like(time)
+    for start, end in intervals:
+        rise = np.clip((time - start) / 0.1e-9 + 0.5, 0, 1)
+        fall = np.clip((end - time) / 0.1e-9 + 0.5, 0, 1)
+        out = np.maximum(out, VDD * np.minimum(rise, fall))
+    return out
+
+
+def synthetic(low_ns, taus_ns, clocks=4, tail_ns=13, swap=False, overlap=False, q_moves=True,
+              up_first=True, same_way=False):
+    """One run of the deck's four clocks: phases, comparator, sel path and x1.
+
+    taus_ns: x1's time constant in each integration."""
+    period = 25e-9 + low_ns * 1e-9
+    stop = TCLK + clocks * period + tail_ns * 1e-9
+    time = np.arange(0, stop, 0.01e-9)
+    rises = [TCLK + n * period for n in range(clocks + 1)]
+    falls = [r + 25e-9 for r in rises]
+    ns = 1e-9
+    phi1 = [(r + D * ns, f) for r, f in zip(rises, falls)]
+    phi2_start = [f + (-1.0 if overlap else G1) * ns for f in falls]
+    phi2 = [(-1, TCLK + (D - G2) * ns)] + [(s, r + (D - G2) * ns) for s, r in zip(phi2_start, rises[1:])]
+    phi2d = [(-1, TCLK + D * ns)] + [(s + 0.5 * ns, r + D * ns) for s, r in zip(phi2_start, rises[1:])]
+    strobe = [(f + STROBE_LAG * ns, f + (G1 - 0.3) * ns) for f in falls]
+    decisions = [f + (STROBE_LAG + COMPARATOR) * ns for f in falls]
+    q_intervals = [(decisions[n], decisions[n + 1]) for n in range(0, clocks, 2)] if q_moves else [(-1, stop + 1)]
+    code = [n % 2 for n in range(clocks + 1)]  # sel3: k = 6 in odd integrations
+    sel_edges = [f + SEL_LAG * ns for f in falls]
+    sel3 = [(sel_edges[n], sel_edges[n + 1]) for n in range(1, clocks, 2)]
+    sel_a3 = [(a + SEL_A * ns, b + SEL_A * ns) for a, b in sel3]
+    sel_b3_low = [(a + SEL_B * ns, b + SEL_B * ns) for a, b in sel3]
+    sel_b3 = [(-1, sel_b3_low[0][0])] + [(b, a) for (_, b), (a, _) in zip(sel_b3_low, sel_b3_low[1:] + [(stop + 1, 0)])]
+    # reference gates: refp low while selected and phi2d high, refn high while unselected and phi2d high
+    phi2d_on = [(a + GATE * ns, b + GATE * ns) for a, b in phi2d]
+    vectors = {"phi1": pulses(time, phi1), "phi2": pulses(time, phi2), "phi2d": pulses(time, phi2d),
+               "strobe": pulses(time, strobe), "q": pulses(time, q_intervals), "sel3": pulses(time, sel3),
+               "xint.sel_a3": pulses(time, sel_a3), "xint.sel_b3": pulses(time, sel_b3)}
+    window = pulses(time, phi2d_on) / VDD
+    for unit, select in (("xint.xdac_p3", vectors["xint.sel_a3"]), ("xint.xdac_n3", vectors["xint.sel_b3"])):
+        chosen = select > VDD / 2
+        vectors[f"{unit}.gate_refp"] = VDD * (1 - window * chosen)
+        vectors[f"{unit}.gate_refn"] = VDD * window * ~chosen
+    if swap:
+        vectors["phi1"], vectors["phi2"] = vectors["phi2"], vectors["phi1"]
+    # x1: +1 step after integration 0, then alternating, each an exponential in its phi2
+    sign = 1 if up_first else -1
+    targets = [sign * STEP / 2 * (1 if n % 2 == 0 else -1) for n in range(clocks)]
+    if same_way:
+        targets = [sign * STEP / 2 * n for n in range(clocks)]
+    x1 = np.zeros_like(time)
+    value = 0.0
+    for n, start in enumerate(phi2_start[:clocks]):
+        end = rises[n + 1] + (D - G2) * ns
+        inside = (time >= start) & (time < end)
+        x1[inside] = targets[n] + (value - targets[n]) * np.exp(-(time[inside] - start) / (taus_ns[n] * ns))
+        value = targets[n] + (value - targets[n]) * np.exp(-(end - start) / (taus_ns[n] * ns))
+        x1[time >= end] = value
+    vectors["x1p"] = 0.9 + x1 / 2
+    vectors["x1n"] = 0.9 - x1 / 2
+    vectors["vdd"] = np.full_like(time, VDD)
+    return time, vectors
+
+
+def write_runs(folder, clocked, stretched, drop=None):
+    for name, (time, vectors) in ((settling.CLOCKED, clocked), (settling.STRETCHED, stretched)):
+        names = ["time"] + [f"v({key})" for key in vectors if key != drop]
+        columns = [time] + [vectors[key] for key in vectors if key != drop]
+        write_rawfile(Path(folder) / name, names, columns)
+    return folder
+
+
+def figures(tmp_path, taus=(1, 1, 4, 4), **options):
+    stretched_options = {key: value for key, value in options.items() if key in ("swap", "up_first", "same_way")}
+    clocked = synthetic(25, taus, **options)
+    stretched = synthetic(75, (1, 1, 1, 1), **stretched_options)
+    write_runs(tmp_path, clocked, stretched)
+    return measure(*load(tmp_path))
+
+
+def test_known_exponential_and_phases(tmp_path):
+    result = figures(tmp_path, taus=(1, 1, 4, 4))
+    assert result["error_pct"] == pytest.approx(100 * np.exp(-20 / 4), rel=0.02)
+    assert result["settled"] == 0
+    assert result["phi1_ns"] == pytest.approx(25 - D, abs=0.02)
+    assert result["g1_ns"] == pytest.approx(G1, abs=0.02)
+    assert result["phi2_ns"] == pytest.approx(25 - G1 - G2 + D, abs=0.02)
+    assert result["g2_ns"] == pytest.approx(G2, abs=0.02)
+    assert result["step_up_mv"] == pytest.approx(1e3 * STEP, rel=0.01)
+    assert result["step_down_mv"] == pytest.approx(-1e3 * STEP, rel=0.01)
+
+
+def test_window(tmp_path):
+    result = figures(tmp_path)
+    assert result["comparator_ns"] == pytest.approx(COMPARATOR, abs=0.02)
+    assert result["dac_driver_ns"] == pytest.approx(SEL_A + GATE, abs=0.02)
+    expected = G1 - STROBE_LAG - COMPARATOR - settling.DWA_NS - SEL_A - GATE
+    assert result["window_margin_ns"] == pytest.approx(expected, abs=0.03)
+
+
+def test_fast_settling_passes(tmp_path):
+    result = figures(tmp_path, taus=(1, 1, 3.5, 3.5))
+    assert result["error_pct"] == pytest.approx(100 * np.exp(-20 / 3.5), rel=0.02)
+    assert result["settled"] == 1
+
+
+@pytest.mark.parametrize("taus", [(1, 1, 4, 3), (1, 1, 3, 4)])
+@pytest.mark.parametrize("up_first", [True, False])
+def test_worse_step_in_either_place(tmp_path, taus, up_first):
+    result = figures(tmp_path, taus=taus, up_first=up_first)
+    assert result["error_pct"] == pytest.approx(100 * np.exp(-20 / 4), rel=0.02)
+
+
+def test_swapped_phases_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="strobe"):
+        figures(tmp_path, swap=True)
+
+
+def test_overlapping_phases_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="overlapping"):
+        figures(tmp_path, overlap=True)
+
+
+def test_missing_edge_fails(tmp_path):
+    clocked = synthetic(25, (1, 1, 4, 4), tail_ns=2)  # stops before phi2 of the last integration falls
+    write_runs(tmp_path, clocked, synthetic(75, (1, 1, 1, 1)))
+    with pytest.raises(MeasurementError, match="fall of phi2"):
+        measure(*load(tmp_path))
+
+
+def test_steps_the_same_way_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="same way"):
+        figures(tmp_path, same_way=True)
+
+
+def test_unsettled_reference_fails(tmp_path):
+    write_runs(tmp_path, synthetic(25, (1, 1, 4, 4)), synthetic(75, (1, 1, 20, 20)))
+    with pytest.raises(MeasurementError, match="not settled"):
+        measure(*load(tmp_path))
+
+
+def test_silent_comparator(tmp_path):
+    with pytest.raises(MeasurementError, match="comparator"):
+        figures(tmp_path, q_moves=False)
+    write_runs(tmp_path, synthetic(25, (1, 1, 4, 4), q_moves=False), synthetic(75, (1, 1, 1, 1)))
+    result = measure(*load(tmp_path), sample=True)
+    assert result["settled"] == 0 and "window_margin_ns" not in result
+
+
+def test_missing_rawfile_fails(tmp_path):
+    write_runs(tmp_path, synthetic(25, (1, 1, 4, 4)), synthetic(75, (1, 1, 1, 1)))
+    (tmp_path / settling.STRETCHED).unlink()
+    with pytest.raises(MeasurementError):
+        load(tmp_path)
+
+
+def test_missing_vector_fails(tmp_path):
+    write_runs(tmp_path, synthetic(25, (1, 1, 4, 4)), synthetic(75, (1, 1, 1, 1)), drop="x1n")
+    with pytest.raises(MeasurementError, match="x1n"):
+        load(tmp_path)
+
+
+def test_garbled_rawfile_fails(tmp_path):
+    write_runs(tmp_path, synthetic(25, (1, 1, 4, 4)), synthetic(75, (1, 1, 1, 1)))
+    (tmp_path / settling.CLOCKED).write_bytes((CASES / "settling_garbled_header.bin").read_bytes())
+    with pytest.raises(MeasurementError):
+        load(tmp_path)
+
+
+def test_main_prints_and_fails(tmp_path, monkeypatch, capsys):
+    write_runs(tmp_path, synthetic(25, (1, 1, 4, 4)), synthetic(75, (1, 1, 1, 1)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert settling.main() == 0
+    printed = capsys.readouterr().out
+    assert "settled = 0" in printed and "window_margin_ns = " in printed
+    (tmp_path / settling.CLOCKED).unlink()
+    assert settling.main() == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert settling.main() == 1

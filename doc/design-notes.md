@@ -1,0 +1,33 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+## Amplifiers and bias
+
+**Plain PMOS starve at the slow cold corner.** A pfet_01v8 of L = 0.35 um or more has a threshold near 1 V and carries almost no current at ss and -40 C from 1.62 V. Every PMOS in the OTAs is therefore the low-threshold pfet_01v8_lvt.
+
+**NMOS loads put the PMOS input pair in triode.** With the inputs at vcmi = 0.3 V, active NMOS loads held the pair's drains at 0.67 to 0.74 V and the gain fell to 28 to 39 dB. The pair now folds into NMOS cascodes at about 0.25 V, which gives 58 to 60 dB.
+
+**A capacitive CMFB on the first stage was positive feedback.** Through two inverting stages the sensed common mode came back with the wrong sign. The CMFB now acts on part of the second-stage PMOS loads.
+
+**The nulling resistor was too large.** At 1.6 kohm against a 1/gm of 170 ohm the loop gain stayed flat near 0 dB from 0.3 to 1 GHz. It was resized with the compensation capacitor.
+
+**The phi1 margin depends on the summer switch.** With the summer's switch at about 100 ohm instead of the 400 ohm first assumed, OTA1's phase margin in phi1 fell to 47 degrees at tt. Raising the nulling resistor from 530 to 980 ohm restored 52 to 62 degrees.
+
+**Static phases leave nodes without a DC level.** In the AC decks the summing nodes and the CMFB control node see only capacitors and open switches. Each gets a 1 TH inductor to its switched steady-state level, which is a short at DC and open above about 1 Hz. Such inductors stop a transient ("timestep too small"), so they stay in the AC decks.
+
+**One wide finger ran 7% high.** A single 2 um finger at 10 uA in the bias mirror disagreed with its reference by 7%. Two 1 um fingers agree within 0.8%.
+
+## Clocks and switches
+
+**A booster recharged to vcm needed a huge capacitor.** Sharing its charge with 0.5 pF of switch gates that start at 0 V, a boost capacitor charged to vcm would have to be about 26 times the load. The boost capacitor's top plate is charged to vdd instead, and the boosted level is set by the ratio of 1.9 pF to the load. The level therefore moves with the load, which leaves 0.09 V of margin at ff_cold.
+
+**The booster's pass PMOS never turned on at ss_cold.** Its floating gate was coupled up with the top plate. The gate is now pulled to vcm before the bottom plate rises and held there by an NMOS gated by the top plate.
+
+**The top plate overshot to 3.3 V.** The bottom plate rose before the pass device conducted. The bottom-plate drive now comes two delay stages later.
+
+**The recharge PMOS saw 2.7 V from gate to drain.** Gated by the output, it returned charge to vdd. Its gate now follows the top plate and is pulled low only after the bottom plate falls.
+
+**Operating-point inductors stalled the transient.** A 1 TH inductor, used to give floating nodes their DC level, stopped the settling run at the first clock edge. 1 kH works and passes under 1e-18 C during the run.
+
+**An OTA's offset railed x1 in mismatch samples.** With the summing nodes held at vcmi for the operating point, x1 started at -1.4 V, which gave 0.54% error and two of three samples unsettled. The settling deck now starts x1 and x2 at vcm with .ic.
