@@ -139,16 +139,14 @@ cwire_out out vss 1f ; wire estimate
 set num_threads=1
 * clocked run: four clocks at 20 MHz, to the rise of phi1 in the fifth
 save v(vdd) v(phi1) v(phi2) v(phi2d) v(strobe) v(q) v(q_b) v(x1p) v(x1n) v(sel3)
-+ v(xint.sel_a3) v(xint.sel_b3) v(xint.xdac_p3.gate_refp) v(xint.xdac_p3.gate_refn)
-+ v(xint.xdac_n3.gate_refp) v(xint.xdac_n3.gate_refn)
++ v(xint.xdac_p3.reference) v(xint.xdac_n3.reference)
 tran 0.02n 215n 0 0.1n
 write settling_clocked.raw
 * stretched run: the same clocks with 75 ns low times, so every phi2 lasts about 73 ns
 alterparam tlow = 75n
 reset
 save v(vdd) v(phi1) v(phi2) v(phi2d) v(strobe) v(q) v(q_b) v(x1p) v(x1n) v(sel3)
-+ v(xint.sel_a3) v(xint.sel_b3) v(xint.xdac_p3.gate_refp) v(xint.xdac_p3.gate_refn)
-+ v(xint.xdac_n3.gate_refp) v(xint.xdac_n3.gate_refn)
++ v(xint.xdac_p3.reference) v(xint.xdac_n3.reference)
 tran 0.02n 415n 0 0.2n
 write settling_stretched.raw
 .endc

@@ -1,38 +1,30 @@
 * First integrator: input sampling, DAC and OTA1 with its CMFB
 
-* DAC unit with its reference switches. up_select high takes vrefp in phi2d, low takes vrefn.
-.subckt dac_unit inner up_select phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss
+* DAC unit. A reference inverter picks vrefp (select_b low) or vrefn while the plate is at
+* vcm, and the series switch joins them in phi2d. sel moves only while phi2d is low,
+* so the inverter's own edges never reach the plate.
+.subckt dac_unit inner select_b phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss
 xcap inner outer sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
 * unit Cu = 80 fF, sets U = 0.8 V Cu / Ci1
 xreset outer phi1d_boost vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * boosted gate, 80 fF settles in well under 1 ns
-xrefp outer gate_refp vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xconnect outer phi2d_boost reference vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* boosted gate, about 300 ohm from 0.5 to 1.3 V, in series with the inverter in the loop
+xrefp reference select_b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * low threshold because vrefp leaves only 1.3 V of gate drive at 1.62 V and -40 C
-xrefn outer gate_refn vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefn reference select_b vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vrefn at 0.5 V gives a full volt of gate drive
-
-* reference gating
-xnand_p gate_refp up_select vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnand_p2 gate_refp phi2d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnand_n gate_refp up_select stack_nand vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnand_n2 stack_nand phi2d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnor_p stack_nor up_select vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xnor_p2 gate_refn phi2d_b stack_nor vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xnor_n gate_refn up_select vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnor_n2 gate_refn phi2d_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* minimum gates, each drives one switch
 
 cwire_outer outer vss 8f
 * bottom-plate parasitic and wire estimate
-cwire_gates gate_refp vss 1f
-cwire_gaten gate_refn vss 1f
+cwire_reference reference vss 2f
 .ends dac_unit
 
 * Minimum inverter for the sel path
 .subckt sel_inverter in out vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=2.16 ps=2.16
-* drives four gate inputs of the DAC units
+* drives one reference inverter and the next inverter
 cwire_out out vss 2f
 .ends sel_inverter
 
@@ -109,26 +101,26 @@ xsel_a6 sel_b6 sel_a6 vdd vss sel_inverter
 xsel_a7 sel_b7 sel_a7 vdd vss sel_inverter
 
 * DAC, positive side: a selected unit takes vrefp
-xdac_p0 sample_p sel_a0 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p1 sample_p sel_a1 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p2 sample_p sel_a2 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p3 sample_p sel_a3 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p4 sample_p sel_a4 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p5 sample_p sel_a5 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p6 sample_p sel_a6 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p7 sample_p sel_a7 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p8 sample_p vdd phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p0 sample_p sel_b0 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p1 sample_p sel_b1 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p2 sample_p sel_b2 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p3 sample_p sel_b3 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p4 sample_p sel_b4 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p5 sample_p sel_b5 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p6 sample_p sel_b6 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p7 sample_p sel_b7 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p8 sample_p vss phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
 
 * DAC, negative side: a selected unit takes vrefn
-xdac_n0 sample_n sel_b0 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n1 sample_n sel_b1 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n2 sample_n sel_b2 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n3 sample_n sel_b3 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n4 sample_n sel_b4 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n5 sample_n sel_b5 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n6 sample_n sel_b6 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n7 sample_n sel_b7 phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n8 sample_n vss phi2d phi2d_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n0 sample_n sel_a0 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n1 sample_n sel_a1 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n2 sample_n sel_a2 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n3 sample_n sel_a3 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n4 sample_n sel_a4 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n5 sample_n sel_a5 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n6 sample_n sel_a6 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n7 sample_n sel_a7 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n8 sample_n vdd phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
 * The fixed unit takes the same sense as a selected one, so k selected units give 2k - 7 units of U.
 
 cwire_up up vss 30f

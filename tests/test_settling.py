@@ -17,7 +17,7 @@ STEP = 0.457  # x1 moves between -1 and +1 step
 # Known timing of the synthetic phases, in ns from the clock edges.
 D, G1, G2 = 3.5, 4.5, 0.5
 STROBE_LAG, COMPARATOR = 0.2, 1.2
-SEL_LAG, SEL_A, SEL_B, GATE = 1.0, 0.1, 0.05, 0.05
+SEL_LAG, SEL_A, SEL_B, REFERENCE = 1.0, 0.1, 0.05, 0.05
 
 
 def pulses(time, intervals):
@@ -51,19 +51,12 @@ def synthetic(low_ns, taus_ns, clocks=4, tail_ns=13, swap=False, overlap=False, 
     code = [n % 2 for n in range(clocks + 1)]  # sel3: k = 6 in odd integrations
     sel_edges = [f + SEL_LAG * ns for f in falls]
     sel3 = [(sel_edges[n], sel_edges[n + 1]) for n in range(1, clocks, 2)]
-    sel_a3 = [(a + SEL_A * ns, b + SEL_A * ns) for a, b in sel3]
-    sel_b3_low = [(a + SEL_B * ns, b + SEL_B * ns) for a, b in sel3]
-    sel_b3 = [(-1, sel_b3_low[0][0])] + [(b, a) for (_, b), (a, _) in zip(sel_b3_low, sel_b3_low[1:] + [(stop + 1, 0)])]
-    # reference gates: refp low while selected and phi2d high, refn high while unselected and phi2d high
-    phi2d_on = [(a + GATE * ns, b + GATE * ns) for a, b in phi2d]
     vectors = {"phi1": pulses(time, phi1), "phi2": pulses(time, phi2), "phi2d": pulses(time, phi2d),
-               "strobe": pulses(time, strobe), "q": pulses(time, q_intervals), "sel3": pulses(time, sel3),
-               "xint.sel_a3": pulses(time, sel_a3), "xint.sel_b3": pulses(time, sel_b3)}
-    window = pulses(time, phi2d_on) / VDD
-    for unit, select in (("xint.xdac_p3", vectors["xint.sel_a3"]), ("xint.xdac_n3", vectors["xint.sel_b3"])):
-        chosen = select > VDD / 2
-        vectors[f"{unit}.gate_refp"] = VDD * (1 - window * chosen)
-        vectors[f"{unit}.gate_refn"] = VDD * window * ~chosen
+               "strobe": pulses(time, strobe), "q": pulses(time, q_intervals), "sel3": pulses(time, sel3)}
+    # reference nodes: the positive unit follows sel_b, the negative unit sel_a, each a little later
+    for unit, lag, selected_high in (("xint.xdac_p3", SEL_B + REFERENCE, True), ("xint.xdac_n3", SEL_A + REFERENCE, False)):
+        shifted = pulses(time, [(a + lag * ns, b + lag * ns) for a, b in sel3]) / VDD
+        vectors[f"{unit}.reference"] = 0.5 + 0.8 * (shifted if selected_high else 1 - shifted)
     if swap:
         vectors["phi1"], vectors["phi2"] = vectors["phi2"], vectors["phi1"]
     # x1: +1 step after integration 0, then alternating, each an exponential in its phi2
@@ -116,8 +109,8 @@ def test_known_exponential_and_phases(tmp_path):
 def test_window(tmp_path):
     result = figures(tmp_path)
     assert result["comparator_ns"] == pytest.approx(COMPARATOR, abs=0.02)
-    assert result["dac_driver_ns"] == pytest.approx(SEL_A + GATE, abs=0.02)
-    expected = G1 - STROBE_LAG - COMPARATOR - settling.DWA_NS - SEL_A - GATE
+    assert result["dac_driver_ns"] == pytest.approx(SEL_A + REFERENCE, abs=0.02)
+    expected = G1 - STROBE_LAG - COMPARATOR - settling.DWA_NS - SEL_A - REFERENCE
     assert result["window_margin_ns"] == pytest.approx(expected, abs=0.03)
 
 

@@ -88,6 +88,10 @@ def deck(header, netlist, vvp, vdd):
 .include {netlist}
 {includes}
 
+* The mean code over 256 clocks does not need the configuration's reltol of 1e-4, which
+* doubles the run time of this, the longest bench.
+.option reltol=1e-3
+
 * supplies and references ramp from zero
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vrefp_source vrefp_bench 0 pwl(0 0 {ramp} {VREFP})

@@ -22,6 +22,7 @@ DECISIONS = (1, 2, 3)  # clocks whose comparator input has just changed sign
 SETTLE_NS = 20.0
 SETTLED_PCT = 0.5
 DWA_NS = 1.5  # therm to sel, the flow's set_max_delay
+REFERENCE_HIGH, REFERENCE_LOW = 1.3, 0.5  # vrefp, vrefn
 MIN_STEP = 0.05  # V; a smaller step means the deck did not move x1
 QUIET_PCT = 0.01  # x1 drift over the last 20 ns of a stretched phi2, share of the step
 
@@ -178,28 +179,21 @@ def comparator_delays(run, indices=DECISIONS, every=True):
 
 
 def dac_driver_delay(run, indices=DECISIONS):
-    """From the sel port to the DAC unit's select input, plus phi2d to the reference switch gate, in s."""
-    sel_rise, sel_fall = run.edges("sel3", True), run.edges("sel3", False)
-    sel_edges = np.sort(np.concatenate([sel_rise, sel_fall]))
-    path = 0.0
-    for node in ("xint.sel_a3", "xint.sel_b3"):
-        edges = np.sort(np.concatenate([run.edges(node, True), run.edges(node, False)]))
+    """From an edge of the sel port to the slower DAC unit's reference node crossing mid-reference, in s.
+
+    The reference node must have moved before phi2d joins it to the plate."""
+    sel_edges = np.sort(np.concatenate([run.edges("sel3", True), run.edges("sel3", False)]))
+    delay = 0.0
+    for unit in ("xint.xdac_p3", "xint.xdac_n3"):
+        reference = run.vector(f"{unit}.reference")
+        middle = (REFERENCE_HIGH + REFERENCE_LOW) / 2
+        moved = np.sort(np.concatenate([crossings(run.time, reference, middle, True),
+                                        crossings(run.time, reference, middle, False)]))
         for index in indices:
             _, phi1_fall, phi2_rise, _, _ = run.phase(index)
             sel = first_after(sel_edges, phi1_fall, phi2_rise, f"sel3 edge in g1 of clock {index}")
-            path = max(path, first_after(edges, sel, what=f"{node} edge after sel3 in clock {index}") - sel)
-    phi2d_rise = run.edges("phi2d", True)
-    gate = 0.0
-    for unit in ("xint.xdac_p3", "xint.xdac_n3"):
-        switched = np.sort(np.concatenate([run.edges(f"{unit}.gate_refp", False), run.edges(f"{unit}.gate_refn", True)]))
-        for index in indices:
-            _, phi1_fall, phi2_rise, phi2_fall, _ = run.phase(index)
-            start = first_after(phi2d_rise, phi1_fall, phi2_fall, f"phi2d rise in clock {index}")
-            # phi2d_b leads phi2d a little, so a gate may switch before phi2d's midpoint;
-            # that lead is not counted as margin.
-            edge = first_after(switched, phi1_fall, phi2_fall, f"{unit} switch gate edge in clock {index}")
-            gate = max(gate, edge - start)
-    return path + gate
+            delay = max(delay, first_after(moved, sel, what=f"{unit} reference edge after sel3 in clock {index}") - sel)
+    return delay
 
 
 def measure(clocked, stretched, sample=False):
