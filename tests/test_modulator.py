@@ -48,6 +48,11 @@ def test_sample_outside_the_run_fails():
         modulator.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), np.array([0.5, 2.0]))
 
 
+def test_time_going_backwards_fails():
+    with pytest.raises(MeasurementError):
+        modulator.sample(np.array([0.0, 2.0, 1.0, 3.0]), np.zeros(4), np.array([0.5, 2.5]))
+
+
 def test_startup_counts_the_later_of_the_two_integrators():
     vcm = 0.9
     early = np.full(40, vcm)

@@ -54,3 +54,10 @@ def test_unknown_vector_fails(tmp_path):
     raw = read_rawfile(write_rawfile(tmp_path / "case.raw", ["time", "v(a)"], [np.arange(4.0), np.arange(4.0)]))
     with pytest.raises(RawfileError):
         raw["v(b)"]
+
+
+def test_more_data_than_announced_fails(tmp_path):
+    path = write_rawfile(tmp_path / "case.raw", ["time", "v(a)"], [np.arange(10.0), np.arange(10.0)])
+    path.write_bytes(path.read_bytes().replace(b"No. Points: 10", b"No. Points: 8"))
+    with pytest.raises(RawfileError):
+        read_rawfile(path)

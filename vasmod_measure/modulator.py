@@ -36,6 +36,8 @@ def clock_edges(count):
 
 
 def sample(time, wave, at):
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("the run's time axis goes backwards")
     if at[0] < time[0] or at[-1] > time[-1]:
         raise MeasurementError(f"a sample at {at[-1]:.3e} s lies outside the run, which ends at {time[-1]:.3e} s")
     return np.interp(at, time, wave)
@@ -88,10 +90,6 @@ def deck(header, netlist, vvp, vdd):
 .include {netlist}
 {includes}
 
-* The mean code over 256 clocks does not need the configuration's reltol of 1e-4, which
-* doubles the run time of this, the longest bench.
-.option reltol=1e-3
-
 * supplies and references ramp from zero
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vrefp_source vrefp_bench 0 pwl(0 0 {ramp} {VREFP})
@@ -133,7 +131,6 @@ abridge_out [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] [sel7 sel6 sel5 se
 .save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(vdd) v(vrefp) v(vrefn)
 .save i(vsupply) i(vrefp_source) i(vrefn_source)
-.option interp
 .tran 0.1n {stop:.6g} 0 0.5n
 .end
 """

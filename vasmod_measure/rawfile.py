@@ -110,7 +110,7 @@ def _integer(header, key, path):
 def _binary(body, count, points, complex_values, path):
     width = 16 if complex_values else 8
     expected = count * points * width
-    if len(body) < expected:
+    if len(body) not in (expected, expected + 1):
         raise RawfileError(f"{path}: {len(body)} bytes of data, {expected} announced")
     flat = np.frombuffer(body[:expected], dtype="<f8")
     if complex_values:
