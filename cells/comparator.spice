@@ -3,18 +3,20 @@
 .subckt comparator inp inn strobe q q_b vdd vss
 
 * tail
-xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; strong switch, gate overdrive is the full strobe
+xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak on purpose, keeps the pair near weak inversion
 
 * input pair
-* The inputs sit near vdd, so the pair runs with a large overdrive. Area sets the offset.
-xinp integrate_p inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7 ; 12 um^2 for offset
-xinn integrate_n inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7 ; 12 um^2 for offset
+* The inputs sit near vdd, so the pair drops into triode as soon as the latch pair conducts,
+* and from then on the latch pair's threshold mismatch reaches the input almost undivided.
+* We keep that share small with a weak tail, low-threshold latch devices and a pair of 24 um^2.
+xinp integrate_p inp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=16 ad=6.96 as=7.83 pd=52.6 ps=59.2 ; 24 um^2 for offset, wide for a low overdrive
+xinn integrate_n inn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=16 ad=6.96 as=7.83 pd=52.6 ps=59.2 ; matched to xinp
 
-* regenerative pair
-xlatch_np latch_p latch_n integrate_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; longer than minimum, its offset is divided by the input gain only
-xlatch_nn latch_n latch_p integrate_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to xlatch_np
-xlatch_pp latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pull-up after the nmos pair regenerates
-xlatch_pn latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to xlatch_pp
+* regenerative pairs
+xlatch_np latch_p latch_n integrate_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; low threshold holds integrate_p up, 4 um^2 for offset
+xlatch_nn latch_n latch_p integrate_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; matched to xlatch_np
+xlatch_pp latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; low threshold starts regeneration early, before the nmos pair dominates
+xlatch_pn latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; matched to xlatch_pp
 
 * reset
 xreset_lp latch_p strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets in the 15 ns strobe low
@@ -45,9 +47,9 @@ xclear_pb q_b q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xclear_na q_b clear_b clear_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
 xclear_nb clear_mid q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
 
-cwire_tail tail vss 3f ; wire estimate
-cwire_integrate_p integrate_p vss 3f ; wire estimate
-cwire_integrate_n integrate_n vss 3f ; wire estimate
+cwire_tail tail vss 5f ; wire estimate
+cwire_integrate_p integrate_p vss 5f ; wire estimate
+cwire_integrate_n integrate_n vss 5f ; wire estimate
 cwire_latch_p latch_p vss 4f ; wire estimate
 cwire_latch_n latch_n vss 4f ; wire estimate
 cwire_q q vss 5f ; wire estimate

@@ -1,10 +1,11 @@
 """Quantizer trip points and comparator delays, from one transient with the search in the loop.
 
 benches/sar_controller.sv drives a bench DAC on the differential u input while x1 = x2 = 0.
-For each comparator in turn it makes 14 successive-approximation decisions, then applies
-the trip point less, plus and again less 1 mV. The figures here come from the rawfile
-alone: y and each decision are read at the strobe edges, and a comparator's trip point is
-the middle of the narrowest bracket between its search trials that read 0 and 1.
+For each comparator in turn it makes 9 successive-approximation decisions in a 128 mV
+window around the ideal threshold, then applies the trip point plus and minus 1 mV. The
+figures here come from the rawfile alone: y and each decision are read at the strobe
+edges, and a comparator's trip point is the middle of the bracket between the highest
+search trial that read 0 and the lowest that read 1.
 """
 
 import os
@@ -21,12 +22,13 @@ PERIOD = 50e-9
 CLOCK_START = 5e-9
 COMPARATORS = 7
 IDLE_DECISIONS = 2
-SEARCH_STEPS = 14
-DELAY_STEPS = 3  # trip - 1 mV, trip + 1 mV, trip - 1 mV
+SEARCH_STEPS = 9
+DELAY_STEPS = 2  # trip + 1 mV and trip - 1 mV, in either order
 STEPS_PER_COMPARATOR = SEARCH_STEPS + DELAY_STEPS
 DECISIONS = IDLE_DECISIONS + COMPARATORS * STEPS_PER_COMPARATOR
 DAC_BITS = 15
 DAC_LSB = 62.5e-6
+SEARCH_RESOLUTION = 4 * DAC_LSB  # 0.25 mV
 OVERDRIVE = 1e-3
 OVERDRIVE_TOLERANCE = 0.1e-3
 VCM = 0.9
@@ -47,11 +49,10 @@ def ideal_threshold(comparator, step=STEP):
 
 
 def schedule(comparator):
-    """Decision indices of one comparator: its search trials, then the three delay steps."""
+    """Decision indices of one comparator: its search trials, then its two delay steps."""
     first = IDLE_DECISIONS + comparator * STEPS_PER_COMPARATOR
     search = list(range(first, first + SEARCH_STEPS))
-    below, above, below_again = first + SEARCH_STEPS, first + SEARCH_STEPS + 1, first + SEARCH_STEPS + 2
-    return search, below, above, below_again
+    return search, [first + SEARCH_STEPS, first + SEARCH_STEPS + 1]
 
 
 def crossings(time, values, level, rising=True):
@@ -101,7 +102,7 @@ def trip_point(levels, decided):
     if lower >= upper:
         raise MeasurementError(f"decisions are not monotonic: 0 at {lower * 1e3:.4f} mV, "
                                f"1 at {upper * 1e3:.4f} mV")
-    if upper - lower > 4 * DAC_LSB:
+    if upper - lower > 1.5 * SEARCH_RESOLUTION:
         raise MeasurementError(f"the search ended with a bracket of {(upper - lower) * 1e3:.3f} mV")
     return (lower + upper) / 2
 
@@ -123,23 +124,30 @@ def worst(values):
 
 
 def comparator_figures(time, y_at_edges, edges, q, q_b, comparator, half, step=STEP):
-    """Offset in steps and delay in seconds of one comparator, with its trip point."""
-    search, below, above, below_again = schedule(comparator)
+    """Offset in steps and delay in seconds of one comparator, with its trip point.
+
+    Each delay step must move the SR latch: the output that rises is timed from the strobe edge.
+    """
+    search, delay_steps = schedule(comparator)
     decided = held_decisions(time, q, edges[search], half)
     trip = trip_point(y_at_edges[search], decided)
-    for index, sign in ((below, -1), (above, 1), (below_again, -1)):
-        if abs(y_at_edges[index] - (trip + sign * OVERDRIVE)) > OVERDRIVE_TOLERANCE:
-            raise MeasurementError(f"comparator {comparator}: the delay step reads "
-                                   f"{(y_at_edges[index] - trip) * 1e3:+.3f} mV from the trip point, not "
-                                   f"{sign * OVERDRIVE * 1e3:+.0f} mV")
-    held = held_decisions(time, q, edges[[below, above, below_again]], half)
-    if list(held) != [False, True, False]:
-        raise MeasurementError(f"comparator {comparator} did not resolve 1 mV at the summer input "
-                               f"(held {[int(value) for value in held]}, expected [0, 1, 0])")
-    delay_up = rise_delay(time, q, edges[above], half)
-    delay_down = rise_delay(time, q_b, edges[below_again], half)
+    delays = {}
+    for index in delay_steps:
+        overdrive = y_at_edges[index] - trip
+        if abs(abs(overdrive) - OVERDRIVE) > OVERDRIVE_TOLERANCE:
+            raise MeasurementError(f"comparator {comparator}: a delay step lies {overdrive * 1e3:+.3f} mV from "
+                                   f"the trip point, not 1 mV")
+        before, after = held_decisions(time, q, edges[[index - 1, index]], half)
+        wanted = overdrive > 0
+        if after != wanted or before == wanted:
+            raise MeasurementError(f"comparator {comparator}: at {overdrive * 1e3:+.1f} mV from its trip point "
+                                   f"the latch went from {int(before)} to {int(after)}, not to {int(wanted)} "
+                                   f"from {int(not wanted)}")
+        delays[wanted] = rise_delay(time, q if wanted else q_b, edges[index], half)
+    if len(delays) != 2:
+        raise MeasurementError(f"comparator {comparator}: both delay steps went the same way")
     offset = abs(trip - ideal_threshold(comparator, step)) / step
-    return offset, max(delay_up, delay_down), trip
+    return offset, worst(delays.values()), trip
 
 
 def measure(raw, vdd):
@@ -257,9 +265,14 @@ xdut up un x1p x1n x2p x2n vcm vrefp vrefn
 + phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost strobe
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 vdd_quantizer 0 quantizer
 
+* The clock generator's delay line sets hundreds of time points a clock, each of them
+* through every device. Looser Newton tolerance, device bypass and a 1 ns step limit
+* keep the run near two minutes; the trip points move by under 0.1 mV against reltol=1e-4.
+.option reltol=1e-3 bypass=1
+
 .save v(strobe) v(up) v(un) v(x1p) v(x1n) v(x2p) v(x2n) {saved}
 .save v(vdd_quantizer) v(vrefp) v(vrefn) i(vquantizer) i(vrefp_source) i(vrefn_source)
-.tran 0.1n {stop:.6g} 0 0.2n
+.tran 0.1n {stop:.6g} 0 1n
 .end
 """
 

@@ -1,0 +1,226 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rawfiles import write_rawfile
+from vasmod_measure import quantizer
+from vasmod_measure.quantizer import MeasurementError, measure
+from vasmod_measure.rawfile import RawfileError, read_rawfile
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+GRID = 0.05e-9
+EDGE = 0.1e-9
+RESOLUTION_CODES = 4  # the search stops at 0.25 mV, 4 DAC steps
+TOP_BIT = 10  # 2^10 DAC steps, the first trial above the window bottom
+
+
+def window_bottom(comparator):
+    return 2 ** 14 + round((comparator - 3) * 3657.142857) - 1024
+
+
+def search(trip, comparator):
+    """The controller's trials for one comparator and what an ideal comparator decides."""
+    kept, levels = 0, []
+    for step in range(quantizer.SEARCH_STEPS):
+        trial = kept | (1 << (TOP_BIT - step))
+        level = (window_bottom(comparator) + trial - 2 ** 14) * quantizer.DAC_LSB
+        levels.append(level)
+        if level <= trip:
+            kept = trial
+    middle = (window_bottom(comparator) + (kept | RESOLUTION_CODES // 2) - 2 ** 14) * quantizer.DAC_LSB
+    last_high = levels[-1] > trip
+    first = middle - quantizer.OVERDRIVE if last_high else middle + quantizer.OVERDRIVE
+    second = middle + quantizer.OVERDRIVE if last_high else middle - quantizer.OVERDRIVE
+    return levels + [first, second], middle
+
+
+def ramp(time, start, rising):
+    """A 0 / VDD edge through VDD / 2 at start."""
+    share = np.clip((time - start) / EDGE + 0.5, 0, 1)
+    return VDD * (share if rising else 1 - share)
+
+
+def synthetic(trips, delays_up, delays_down, decide_late=None):
+    """Rawfile vectors of a whole search: strobe, y on the u input, every therm and therm_b.
+
+    Search decisions resolve 1 ns after the strobe edge; the delay steps take the given delays.
+    decide_late maps a comparator to a decision index whose latch does not resolve."""
+    clocks = quantizer.DECISIONS + 1
+    time = np.arange(0, quantizer.CLOCK_START + clocks * quantizer.PERIOD, GRID)
+    edges = quantizer.CLOCK_START + 30e-9 + quantizer.PERIOD * np.arange(clocks)
+    strobe = np.zeros_like(time)
+    for edge in edges:
+        strobe = np.maximum(strobe, np.minimum(ramp(time, edge, True), ramp(time, edge + 4.4e-9, False)))
+
+    y_levels = np.zeros(clocks)
+    middles = []
+    for comparator in range(quantizer.COMPARATORS):
+        levels, middle = search(trips[comparator], comparator)
+        first = quantizer.IDLE_DECISIONS + comparator * quantizer.STEPS_PER_COMPARATOR
+        y_levels[first:first + len(levels)] = levels
+        middles.append(middle)
+    y = np.zeros_like(time)
+    for index, edge in enumerate(edges):
+        y[time >= edge - 25e-9] = y_levels[index]
+    vectors = {"v(strobe)": strobe, "v(up)": quantizer.VCM + y / 2, "v(un)": quantizer.VCM - y / 2}
+    for name in ("v(x1p)", "v(x1n)", "v(x2p)", "v(x2n)"):
+        vectors[name] = np.full_like(time, quantizer.VCM)
+
+    for comparator in range(quantizer.COMPARATORS):
+        q = np.zeros_like(time)
+        q_b = np.full_like(time, VDD)
+        held = False
+        first_delay = quantizer.IDLE_DECISIONS + comparator * quantizer.STEPS_PER_COMPARATOR + quantizer.SEARCH_STEPS
+        for index, edge in enumerate(edges):
+            if decide_late and decide_late.get(comparator) == index:
+                continue
+            decision = y_levels[index] > trips[comparator]
+            if decision == held:
+                continue
+            in_delay_steps = first_delay <= index < first_delay + 2
+            delay = (delays_up if decision else delays_down)[comparator] if in_delay_steps else 1e-9
+            inside = time >= edge
+            q[inside] = ramp(time[inside], edge + delay, decision)
+            q_b[inside] = ramp(time[inside], edge + delay, not decision)
+            held = decision
+        vectors[f"v(therm{comparator})"] = q
+        vectors[f"v(xdut.therm_b{comparator})"] = q_b
+    for name in ("v(vdd_quantizer)",):
+        vectors[name] = np.full_like(time, VDD)
+    vectors["v(vrefp)"] = np.full_like(time, quantizer.VREFP)
+    vectors["v(vrefn)"] = np.full_like(time, quantizer.VREFN)
+    for name in ("i(vquantizer)", "i(vrefp_source)", "i(vrefn_source)"):
+        vectors[name] = np.full_like(time, -1e-4)
+    return time, vectors, middles
+
+
+def write_case(path, time, vectors, drop=None):
+    names = ["time"] + [name for name in vectors if name != drop]
+    return write_rawfile(path, names, [time] + [vectors[name] for name in names[1:]])
+
+
+STEP = quantizer.STEP
+# trips away from the ideal thresholds by these shares of a step
+SHARES = [0.02, -0.03, 0.10, -0.011, 0.04, -0.06, 0.015]
+TRIPS = [(comparator - 3 + share) * STEP for comparator, share in enumerate(SHARES)]
+UP = [1.2e-9, 1.5e-9, 2.05e-9, 1.1e-9, 1.3e-9, 1.4e-9, 1.0e-9]
+DOWN = [1.1e-9, 1.6e-9, 1.9e-9, 1.2e-9, 3.1e-9, 1.3e-9, 1.15e-9]
+
+
+@pytest.fixture(scope="module")
+def known(tmp_path_factory):
+    time, vectors, middles = synthetic(TRIPS, UP, DOWN)
+    path = write_case(tmp_path_factory.mktemp("quantizer") / "known.raw", time, vectors)
+    return measure(read_rawfile(path), VDD), middles
+
+
+def test_trip_points_of_a_known_search(known):
+    figures, _ = known
+    for comparator, trip in enumerate(TRIPS):
+        assert figures[f"trip_mv_c{comparator}"] == pytest.approx(trip * 1e3, abs=0.13)
+        assert figures[f"offset_steps_c{comparator}"] == pytest.approx(abs(SHARES[comparator]), abs=0.001)
+
+
+def test_largest_offset_and_slowest_delay(known):
+    figures, _ = known
+    # comparator 2 is 0.10 step off (a step of 2U, not U: 0.05 or 0.2 would be wrong)
+    assert figures["offset_steps"] == pytest.approx(0.10, abs=0.001)
+    # comparator 4's fall through q_b is the slowest edge, comparator 2's rise the slowest rise
+    assert figures["delay_ns"] == pytest.approx(3.1, abs=0.02)
+    assert figures["delay_ns_c2"] == pytest.approx(2.05, abs=0.02)
+    assert figures["delay_ns_c4"] == pytest.approx(3.1, abs=0.02)
+    assert figures["delay_ns_c0"] == pytest.approx(1.2, abs=0.02)
+
+
+def test_slower_direction_in_both_orders(tmp_path):
+    up, down = list(UP), list(DOWN)
+    up[4], down[4] = 3.1e-9, 1.3e-9
+    time, vectors, _ = synthetic(TRIPS, up, down)
+    figures = measure(read_rawfile(write_case(tmp_path / "swapped.raw", time, vectors)), VDD)
+    assert figures["delay_ns_c4"] == pytest.approx(3.1, abs=0.02)
+    assert figures["delay_ns_c2"] == pytest.approx(2.05, abs=0.02)
+
+
+def test_trip_point_picks_the_bracket():
+    levels = [0.0, -0.002, -0.001, -0.0015, -0.00125, -0.0011]
+    decided = [True, False, True, False, True, True]
+    assert quantizer.trip_point(levels, decided) == pytest.approx(-0.001375)
+
+
+def test_trip_point_in_both_orders():
+    levels = np.array([0.010, 0.01025, 0.0095])
+    decided = np.array([False, True, False])
+    forward = quantizer.trip_point(levels, decided)
+    backward = quantizer.trip_point(levels[::-1], decided[::-1])
+    assert forward == backward == pytest.approx(0.010125)
+
+
+def test_worst_in_both_orders():
+    assert quantizer.worst([0.02, 0.11]) == 0.11
+    assert quantizer.worst([0.11, 0.02]) == 0.11
+
+
+def test_threshold_signs():
+    assert quantizer.ideal_threshold(6) == pytest.approx(3 * 0.228571, abs=1e-5)
+    assert quantizer.ideal_threshold(0) == pytest.approx(-3 * 0.228571, abs=1e-5)
+    assert quantizer.ideal_threshold(3) == 0
+
+
+def test_comparator_that_never_trips_fails():
+    with pytest.raises(MeasurementError):
+        quantizer.trip_point([0.1, 0.05, 0.07], [True, True, True])
+    with pytest.raises(MeasurementError):
+        quantizer.trip_point([0.1, 0.05, 0.07], [False, False, False])
+
+
+def test_decisions_out_of_order_fail():
+    with pytest.raises(MeasurementError):
+        quantizer.trip_point([0.010, 0.011, 0.0105], [True, False, False])
+
+
+def test_trip_outside_the_window_fails(tmp_path):
+    trips = list(TRIPS)
+    trips[5] += 0.1  # 100 mV past the window's top
+    time, vectors, _ = synthetic(trips, UP, DOWN)
+    with pytest.raises(MeasurementError, match="never trips"):
+        measure(read_rawfile(write_case(tmp_path / "outside.raw", time, vectors)), VDD)
+
+
+def test_unresolved_delay_step_fails(tmp_path):
+    first_delay = quantizer.IDLE_DECISIONS + 3 * quantizer.STEPS_PER_COMPARATOR + quantizer.SEARCH_STEPS
+    time, vectors, _ = synthetic(TRIPS, UP, DOWN, decide_late={3: first_delay})
+    with pytest.raises(MeasurementError, match="comparator 3"):
+        measure(read_rawfile(write_case(tmp_path / "late.raw", time, vectors)), VDD)
+
+
+def test_missing_vector_fails(tmp_path):
+    time, vectors, _ = synthetic(TRIPS, UP, DOWN)
+    path = write_case(tmp_path / "no_therm_b.raw", time, vectors, drop="v(xdut.therm_b6)")
+    with pytest.raises(RawfileError):
+        measure(read_rawfile(path), VDD)
+
+
+def test_short_run_fails(tmp_path):
+    time, vectors, _ = synthetic(TRIPS, UP, DOWN)
+    keep = time < time[-1] / 2
+    path = write_rawfile(tmp_path / "short.raw", ["time"] + list(vectors),
+                         [time[keep]] + [vector[keep] for vector in vectors.values()])
+    with pytest.raises(MeasurementError):
+        measure(read_rawfile(path), VDD)
+
+
+def test_missing_rawfile_fails(tmp_path):
+    with pytest.raises(RawfileError):
+        read_rawfile(tmp_path / "quantizer.raw")
+
+
+def test_garbled_rawfile_fails():
+    with pytest.raises(RawfileError):
+        read_rawfile(CASES / "quantizer_garbled.raw")
+
+
+def test_command_without_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert quantizer.main() != 0

@@ -31,3 +31,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Operating-point inductors stalled the transient.** A 1 TH inductor, used to give floating nodes their DC level, stopped the settling run at the first clock edge. 1 kH works and passes under 1e-18 C during the run.
 
 **An OTA's offset railed x1 in mismatch samples.** With the summing nodes held at vcmi for the operating point, x1 started at -1.4 V, which gave 0.54% error and two of three samples unsettled. The settling deck now starts x1 and x2 at vcm with .ic.
+
+## Integrators and the whole circuit
+
+**The DAC's gating logic cost simulation time.** Each unit first had a NAND and a NOR that gated its reference switches with phi2d, eleven transistors a unit and 198 in all. Every transistor is evaluated at every timepoint of the 288-clock run. A unit is now a reference inverter between vrefp and vrefn, driven by the sel path, and an NMOS series switch with a boosted phi2d gate, four transistors in all. sel moves only while phi2d is low, so the inverter's edges never reach the plate. The DAC levels (+7U with no unit selected, -9U with all eight) were checked on the integrator with an ideal amplifier before and after.
+
+**A looser reltol broke the loop.** With reltol = 1e-3 the whole circuit ran about 1.8 times faster, but over the first 13 clocks at tt its codes ran to 0 and 7 and x1 swung by three steps, where reltol = 1e-4 gave codes of 3 to 5 and x1 within one step. The charge on the floating summing nodes is not kept well enough at 1e-3, so the whole-circuit run keeps the configuration's 1e-4.
+
+**Interpolated rawfiles had duplicate rows.** With .option interp and the XSPICE bridges, ngspice wrote rows whose times went backwards and a point count that disagreed with the data. The modulator bench writes every timepoint instead, and the reader refuses a data section whose size disagrees with its header.
