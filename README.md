@@ -1,0 +1,94 @@
+# Vasmod
+
+Vasmod is a second-order switched-capacitor delta-sigma modulator on SKY130 for the receive path of a wireline transceiver. It converts a 625 kHz band at 20 MS/s (OSR 16) with an 8-level quantizer and data-weighted averaging (DWA) of its DAC, from one 1.8 V analog rail (1.62 to 1.98 V, -40 to 85 C). Full scale is 1.6 V peak-to-peak differential.
+
+The loop feeds the input forward to the quantizer, so the signal transfer function is one and both integrators carry only shaped quantization noise. Their swings stay near one quantizer step, which is what makes the 1.62 V supply workable. With a1 = a2 = b1 = b2 = 1 the noise transfer function is (1 - z^-1)^2.
+
+```
+             +------------------------------------------------------------+
+ vinp,vinn --+--> [integrator1] --x1--> [integrator2] --x2--+             |
+             |       ^   ^                                  |             |
+             |       |   +-- DAC: 8 rotating units + 1 fixed unit <--sel[7:0]-- [dwa] <--+
+             |       |                                      v                     |    |
+             +-----------------------u----------------> [quantizer] --therm[6:0]--+----+--> out
+                                                        7 summing networks
+ clk --> [clockgen] --> phi1 phi1d phi2 phi2d, boosted phases, strobe
+ ibias --> [bias] --> OTA bias currents, vcmi
+```
+
+
+## Using it
+
+The project needs ngspice 45 with its Icarus cosimulation library (ivlng), Icarus Verilog, the kit sky130A under $PDK_ROOT, Python 3 with numpy, scipy and pytest (requirements.txt), and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off.
+
+| Command | What it does |
+|---|---|
+| `make typ` | the whole modulator on transistors at the typical corner, 288 clocks at +0.25 FS DC with the DWA logic cosimulated; prints the mean code and its error |
+| `make test` | the measurement code's tests (`python3 -m pytest -q tests`), as CI runs them |
+| `make corners` | every bench at every corner of the lock, without mismatch |
+| `make mc` | settling and quantizer with 30 fixed-seed mismatch samples at ss_hot |
+| `make switches` | on-resistance of the bootstrapped and boosted switches from 0.4 to 1.4 V |
+| `make signoff` | `signoff run signoff/vasmod.toml`, as CI runs it |
+| `make layout`, `make extract`, `make model`, `make sndr`, `make datasheet` | not built yet; each stops with a message, and signoff/pending lists them |
+
+CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending, the one list of what is not met or not built.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | analog rail 1.62 to 1.98 V, ground |
+| vinp, vinn | in | input, common mode vcm, full scale +-0.8 V differential |
+| vrefp, vrefn | in | DAC references, 1.3 V and 0.5 V |
+| vcm | in | 0.9 V, input and output common mode |
+| ibias | in | 20 uA from the bench, sunk by an NMOS diode |
+| clk | in | 20 MHz, 50% duty |
+| therm0 to therm6 | out | comparator decisions, thermometer code |
+| sel0 to sel7 | in | DAC unit selection from the DWA logic |
+| phi1 | out | phase 1, the DWA pointer's clock |
+
+The DWA logic (rtl/dwa.sv, with rst_n and dwa_en) sits beside the analog top `vasmod` and closes the loop from therm to sel.
+
+## Design
+
+| Block | File | Contents |
+|---|---|---|
+| bias | cells/bias.spice | cascode NMOS mirrors from ibias, vcmi of about 0.3 V from a poly resistor |
+| clockgen | cells/clockgen.spice | non-overlapping phases from taps of one delay line, delayed falling edges, two clock boosters, comparator strobe |
+| bootstrap_switch | cells/bootstrap_switch.spice | input sampling switch with its gate at the input plus vdd |
+| ota1, ota2 | cells/ota1.spice, cells/ota2.spice | fully differential two-stage Miller OTAs, PMOS input folded into NMOS cascodes, switched-capacitor CMFB sensing on the integrating capacitors' side |
+| integrator1 | cells/integrator1.spice | Cs1 = Ci1 = 560 fF, nine 80 fF DAC units per side, input and reference switches, OTA1 |
+| integrator2 | cells/integrator2.spice | Cs2 = Ci2 = 100 fF, OTA2 |
+| comparator | cells/comparator.spice | StrongARM latch with NMOS inputs and a NAND SR latch |
+| quantizer | cells/quantizer.spice | seven passive summing networks of 20 fF units with equal threshold capacitance, seven comparators |
+| vasmod | cells/vasmod.spice | the analog top |
+| dwa | rtl/dwa.sv | one-hot pointer ring, one AND-OR level from therm to sel, reset released on the second phi1 edge |
+
+Every switch is kept away from mid-rail or has its gate boosted, because no kit switch conducts near 0.9 V at 1.62 V and -40 C. The OTAs' inputs sit at vcmi = 0.3 V behind plain NMOS switches, the input is sampled through bootstrapped switches, switches at nodes near vcm take a boosted phase of about vcm + vdd, and the summers' top plates reset to vdd. The review of the plan and the cases that changed it are in doc/design_review.rst, and the failures met while designing in doc/design-notes.md.
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and comes from one `signoff run signoff/vasmod.toml`, made by `.ci/run` on a clean clone of commit da14cc7. The modulator rows were read from that run's rawfiles while it was still running, after 82 to 92 of its 288 clocks, so their mean code covers clocks 32 to the last one reached and their final values are in that run's report. The model, the DWA bench and flow, and the layout are not built yet, so their rows stand in signoff/pending.
+
+| Row | Limit | Figure | Corners |
+|---|---|---|---|
+| function_typ | at most 0.03 FS | mean code 0.2493 FS at +0.25 FS, error 0.0007 FS | tt |
+| function_corners | at most 0.05 FS | mean code 0.2514 to 0.2571 FS, error at most 0.0071 FS | ss_hot, ss_cold, ff_cold |
+| startup | at most 32 clocks | both common modes within 50 mV of vcm from about the eighth clock after the ramp; x1 settles at 0.919 to 0.926 V, x2 at 0.916 to 0.932 V | all four |
+| power_typ | at most 9 mW | 3.6 mW from vdd and the references | tt |
+| settling | at most 0.5% | at most 0.0016% | all four |
+| yield_settling | at least 29 of 30 | 30 of 30 settled, worst 0.037% | ss_hot, 30 samples |
+| window | at least 0 ns | 0.40 ns at ff_cold, 1.38 ns at tt, 2.6 to 2.9 ns at ss | all four |
+| ota1_gain | at least 46 dB | 58.1 to 60.4 dB | all four |
+| ota1_phase_margin | at least 55 deg | 90 to 105 deg | all four |
+| ota1_cm_phase_margin | at least 45 deg | 99 to 104 deg | all four |
+| ota2_phase_margin | at least 55 deg | 62.6 to 67.9 deg | all four |
+| ota2_cm_phase_margin | at least 45 deg | 101.7 to 105.5 deg | all four |
+| yield_comparator_offset | at most 0.125 steps | 0.12 to 0.26 steps in the samples that trip, two samples out of the search window: unmet | ss_hot, 30 samples |
+| yield_comparator_delay | at most 5 ns | 2.7 to 3.0 ns where measured, four samples without a delay: unmet | ss_hot, 30 samples |
+
+OTA1's phase margin in phi1 with the summers' load, a design figure, reads 52 to 62 degrees in the same run.
+
+## Run time
+
+The whole-circuit bench is the longest run by far. In the CI run above, on 8 shared cores, it reached about 85 clocks in its first 25 minutes at every corner, which puts one 288-clock corner at about 85 minutes, against the plan's 5 to 15. A quantizer sample took about 5 minutes and a settling run one to two. The time of each bench, from the ngspice logs of its run folders, is printed by `.ci/run` through `python3 -m vasmod_measure.bench_times`, because report.json keeps only the time of each check.
