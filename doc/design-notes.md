@@ -39,3 +39,5 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **A looser reltol broke the loop.** With reltol = 1e-3 the whole circuit ran about 1.8 times faster, but over the first 13 clocks at tt its codes ran to 0 and 7 and x1 swung by three steps, where reltol = 1e-4 gave codes of 3 to 5 and x1 within one step. The charge on the floating summing nodes is not kept well enough at 1e-3, so the whole-circuit run keeps the configuration's 1e-4.
 
 **Interpolated rawfiles had duplicate rows.** With .option interp and the XSPICE bridges, ngspice wrote rows whose times went backwards and a point count that disagreed with the data. The modulator bench writes every timepoint instead, and the reader refuses a data section whose size disagrees with its header.
+
+**The whole-circuit run is slow.** At about 1,300 timepoints a clock and 730 transistors, one clock of the whole circuit costs about 10 s of CPU, so a 288-clock corner takes well over an hour where the plan budgeted 5 to 15 minutes. Device evaluation takes two thirds of it. The timepoints gather in the 5 ns after each clock edge. A trial that shortened the clock generator's delay line from 23 stages to 11 cut only 9% of its own timepoints, because most of them fall where its NANDs, phase drivers and boosters switch, and it was not taken. Faster runs need fewer sharp edges in the drivers and boosters or fewer transistors, and are still open.
