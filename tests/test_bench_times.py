@@ -1,4 +1,5 @@
 import json
+import os
 
 import pytest
 
@@ -6,13 +7,20 @@ from vasmod_measure.bench_times import TimesError, bench_times, main
 
 
 def log(folder, *seconds):
+    """A run folder whose files were written the given seconds after its first one."""
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text("".join(f"Total elapsed time (seconds) = {value} \n" for value in seconds))
+    start = 1_000_000.0
+    (folder / "cells.spice").write_text("")
+    os.utime(folder / "cells.spice", (start, start))
+    for index, value in enumerate(seconds):
+        path = folder / f"file{index}.log"
+        path.write_text("")
+        os.utime(path, (start + value, start + value))
 
 
 def test_totals_and_longest_in_both_orders(tmp_path):
     log(tmp_path / "spec" / "ota1" / "tt", 2.0)
-    log(tmp_path / "spec" / "ota1" / "ss_hot", 6.5, 0.5)
+    log(tmp_path / "spec" / "ota1" / "ss_hot", 0.5, 7.0)
     log(tmp_path / "spec" / "settling" / "tt", 1.0)
     log(tmp_path / "spec" / "settling" / "ss_hot", 3.0)
     times = bench_times(tmp_path)
@@ -20,9 +28,9 @@ def test_totals_and_longest_in_both_orders(tmp_path):
     assert times["settling"] == (2, 4.0, 3.0)
 
 
-def test_run_without_time_fails(tmp_path):
+def test_run_with_one_file_fails(tmp_path):
     (tmp_path / "spec" / "ota1" / "tt").mkdir(parents=True)
-    (tmp_path / "spec" / "ota1" / "tt" / "run.log").write_text("no time here\n")
+    (tmp_path / "spec" / "ota1" / "tt" / "run.log").write_text("")
     with pytest.raises(TimesError):
         bench_times(tmp_path)
 

@@ -1,11 +1,12 @@
-"""Simulation time of each bench in a signoff run, from the ngspice logs of its run folders."""
+"""Wall time of each bench in a signoff run, from the file times of its run folders.
+
+Decks with a .control block print no elapsed time, so a run's time is taken from the
+first file that signoff writes into its folder to the last file that the run writes.
+"""
 
 import json
-import re
 import sys
 from pathlib import Path
-
-ELAPSED = re.compile(r"Total elapsed time \(seconds\) = +([0-9.]+)")
 
 
 class TimesError(Exception):
@@ -13,11 +14,11 @@ class TimesError(Exception):
 
 
 def run_seconds(run_folder):
-    """Seconds of every ngspice run in one corner or sample folder."""
-    times = [float(match) for log in sorted(run_folder.glob("*.log")) for match in ELAPSED.findall(log.read_text(errors="replace"))]
-    if not times:
-        raise TimesError(f"{run_folder} has no ngspice log with an elapsed time")
-    return sum(times)
+    """Seconds from the first to the last file written in one corner or sample folder."""
+    times = [path.stat().st_mtime for path in run_folder.iterdir() if path.is_file()]
+    if len(times) < 2:
+        raise TimesError(f"{run_folder} holds fewer than two files, so its run time is unknown")
+    return max(times) - min(times)
 
 
 def bench_times(out_folder):

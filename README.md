@@ -91,4 +91,4 @@ OTA1's phase margin in phi1 with the summers' load, a design figure, reads 52 to
 
 ## Run time
 
-The whole-circuit bench is the longest run by far. In the CI run above, on 8 shared cores, it reached about 85 clocks in its first 25 minutes at every corner, which puts one 288-clock corner at about 85 minutes, against the plan's 5 to 15. A quantizer sample took about 5 minutes and a settling run one to two. The time of each bench, from the ngspice logs of its run folders, is printed by `.ci/run` through `python3 -m vasmod_measure.bench_times`, because report.json keeps only the time of each check.
+The whole-circuit bench is the longest run by far. In the CI run above, on 8 shared cores, it reached about 85 clocks in its first 25 minutes at every corner, which puts one 288-clock corner at about 85 minutes, against the plan's 5 to 15. In the same run a quantizer sample took up to 8 minutes (30 samples, 168 minutes of CPU in all), a settling run up to 52 s (34 runs, 23 minutes), and the ota1 and ota2 decks a few seconds a corner. `.ci/run` prints each bench's runs, total and longest time through `python3 -m vasmod_measure.bench_times`, which takes them from the file times of the run folders, because report.json keeps only the time of each check and decks with a .control block print no elapsed time.
