@@ -68,12 +68,12 @@ Every switch is kept away from mid-rail or has its gate boosted, because no kit 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from one `signoff run signoff/vasmod.toml`, made by `.ci/run` on a clean clone of commit da14cc7. The modulator rows were read from that run's rawfiles while it was still running, after 82 to 92 of its 288 clocks, so their mean code covers clocks 32 to the last one reached and their final values are in that run's report. The model, the DWA bench and flow, and the layout are not built yet, so their rows stand in signoff/pending.
+Every figure below is from the schematic (no block is drawn yet) and comes from one `signoff run signoff/vasmod.toml`, made by `.ci/run` on a clean clone of commit da14cc7. The modulator rows were read from that run's rawfiles while it was still running, after 182 to 203 of its 288 clocks, so their mean code covers clocks 32 to the last one reached and their final values are in that run's report. The model, the DWA bench and flow, and the layout are not built yet, so their rows stand in signoff/pending.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
-| function_typ | at most 0.03 FS | mean code 0.2493 FS at +0.25 FS, error 0.0007 FS | tt |
-| function_corners | at most 0.05 FS | mean code 0.2514 to 0.2571 FS, error at most 0.0071 FS | ss_hot, ss_cold, ff_cold |
+| function_typ | at most 0.03 FS | mean code 0.2549 FS at +0.25 FS, error 0.0049 FS | tt |
+| function_corners | at most 0.05 FS | mean code 0.2498 to 0.2564 FS, error at most 0.0064 FS | ss_hot, ss_cold, ff_cold |
 | startup | at most 32 clocks | both common modes within 50 mV of vcm from about the eighth clock after the ramp; x1 settles at 0.919 to 0.926 V, x2 at 0.916 to 0.932 V | all four |
 | power_typ | at most 9 mW | 3.6 mW from vdd and the references | tt |
 | settling | at most 0.5% | at most 0.0016% | all four |
