@@ -41,3 +41,13 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Interpolated rawfiles had duplicate rows.** With .option interp and the XSPICE bridges, ngspice wrote rows whose times went backwards and a point count that disagreed with the data. The modulator bench writes every timepoint instead, and the reader refuses a data section whose size disagrees with its header.
 
 **The whole-circuit run is slow.** At about 1,300 timepoints a clock and 730 transistors, one clock of the whole circuit costs about 10 s of CPU, so a 288-clock corner takes well over an hour where the plan budgeted 5 to 15 minutes. Device evaluation takes two thirds of it. The timepoints gather in the 5 ns after each clock edge. A trial that shortened the clock generator's delay line from 23 stages to 11 cut only 9% of its own timepoints, because most of them fall where its NANDs, phase drivers and boosters switch, and it was not taken. Faster runs need fewer sharp edges in the drivers and boosters or fewer transistors, and are still open.
+
+## Quantizer
+
+**The comparator's offset was set by its latch pair.** With the inputs near vdd the input pair falls into triode once the latch devices conduct, so the latch pair's mismatch reached the input almost undivided, about 7 mV sigma. A weak tail, low-threshold latch devices and a 24 um^2 input pair brought the estimate (per-device sensitivity times the kit's mismatch, not a Monte Carlo) to about 1.8 mV.
+
+**The held decision tilted the next one.** The SR latch loaded the two sides of the StrongARM unequally. Buffer inverters now stand between them.
+
+**Kickback moved the trips by over 64 mV.** The bottom plates still float while the comparator decides, and each comparator's kickback reached the others through shared u, x and threshold nodes. Each network now has its own bottom-plate switches, and the threshold nodes are driven through the decision.
+
+**A systematic trip error remains.** With no mismatch at ss_hot the trips sit 0.14 steps out, growing with |y|, because the decision overlaps the release of the u switches, whose resistance follows the signal. It is why the offset yield row stays unmet.
