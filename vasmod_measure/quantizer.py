@@ -17,6 +17,7 @@ import numpy as np
 
 from .ngspice import SimulationError, run_deck
 from .rawfile import RawfileError, read_rawfile
+from .waveform import crossings
 
 PERIOD = 50e-9
 CLOCK_START = 5e-9
@@ -54,17 +55,6 @@ def schedule(comparator):
     search = list(range(first, first + SEARCH_STEPS))
     return search, [first + SEARCH_STEPS, first + SEARCH_STEPS + 1]
 
-
-def crossings(time, values, level, rising=True):
-    """Times where values cross level in one direction, linearly interpolated."""
-    above = values > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = values[index], values[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def sample(time, values, at):

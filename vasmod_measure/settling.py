@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from .rawfile import RawfileError, read_rawfile
+from .waveform import crossings
 
 CLOCKED = "settling_clocked.raw"
 STRETCHED = "settling_stretched.raw"
@@ -30,17 +31,6 @@ QUIET_PCT = 0.01  # x1 drift over the last 20 ns of a stretched phi2, share of t
 class MeasurementError(Exception):
     pass
 
-
-def crossings(time, values, level, rising):
-    """Times where values cross level in one direction, linearly interpolated."""
-    above = values > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = values[index], values[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def value_at(time, values, when):
