@@ -257,7 +257,8 @@ xdut up un x1p x1n x2p x2n vcm vrefp vrefn
 
 * The clock generator's delay line sets hundreds of time points a clock, each of them
 * through every device. Looser Newton tolerance, device bypass and a 1 ns step limit
-* keep the run near two minutes; the trip points move by under 0.1 mV against reltol=1e-4.
+* shorten the run. reltol=1e-3 moved a trip point by 0.75 mV against 1e-4, and bypass
+* was seen to make decisions within 1 mV of a trip disagree.
 .option reltol=1e-3 bypass=1
 
 .save v(strobe) v(up) v(un) v(x1p) v(x1n) v(x2p) v(x2n) {saved}
