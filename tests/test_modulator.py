@@ -38,6 +38,40 @@ def test_code_sign_follows_the_count():
     assert list(levels) == pytest.approx([-1, 1, -1 / 7])
 
 
+def rotated(ones_per_clock, edges, time):
+    """Eight selection waves that put each clock's ones on units after a rotating pointer."""
+    waves = np.zeros((8, len(time)))
+    pointer = 0
+    for clock, ones in enumerate(ones_per_clock):
+        inside = (time > edges[clock] - 10e-9) & (time < edges[clock] + 10e-9)
+        for index in range(ones):
+            waves[(pointer + index) % 8, inside] = VDD
+        pointer += ones
+    return waves
+
+
+def test_selection_that_follows_therm_passes():
+    edges = modulator.clock_edges(4)
+    time = np.arange(0, edges[-1] + 20e-9, 1e-9)
+    counts = [0, 7, 3, 5]
+    modulator.check_selection(time, thermometer(counts, edges, time), rotated(counts, edges, time), edges, VDD)
+
+
+@pytest.mark.parametrize("extra, missing", [(True, False), (False, True)])
+def test_selection_that_lost_a_change_fails(extra, missing):
+    edges = modulator.clock_edges(4)
+    time = np.arange(0, edges[-1] + 20e-9, 1e-9)
+    counts = [2, 4, 6, 1]
+    therms = thermometer(counts, edges, time)
+    sels = rotated(counts, edges, time)
+    if extra:
+        sels[5, time > edges[2] - 5e-9] = VDD
+    if missing:
+        sels[6, time > edges[2] - 5e-9] = 0.0
+    with pytest.raises(MeasurementError, match="clock 3"):
+        modulator.check_selection(time, therms, sels, edges, VDD)
+
+
 def test_too_few_clocks_fail():
     with pytest.raises(MeasurementError):
         modulator.code_error(np.zeros(200), 0.25)
@@ -90,10 +124,11 @@ def test_measure_reads_a_whole_run(tmp_path):
     cm = np.where(time < edges[9], 0.3, 0.9)
     names = ["time"] + [f"v(therm{index})" for index in range(7)] + [
         "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(vdd)", "v(vrefp)", "v(vrefn)",
-        "i(vsupply)", "i(vrefp_source)", "i(vrefn_source)"]
+        "i(vsupply)", "i(vrefp_source)", "i(vrefn_source)"] + [f"v(sel{unit})" for unit in range(8)]
     columns = [time, *waves, cm + 0.05, cm - 0.05, np.full_like(time, 0.9), np.full_like(time, 0.9),
                np.full_like(time, VDD), np.full_like(time, 1.3), np.full_like(time, 0.5),
-               np.full_like(time, -1e-3), np.zeros_like(time), np.zeros_like(time)]
+               np.full_like(time, -1e-3), np.zeros_like(time), np.zeros_like(time),
+               *rotated(ones, edges + 0.5e-9, time)]
     raw = read_rawfile(write_rawfile(tmp_path / "run.raw", names, columns))
     figures = modulator.measure(raw, VDD)
     assert figures["mean_code_fs"] == pytest.approx((3 * 1 + 3) / 4 / 7)

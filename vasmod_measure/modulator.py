@@ -1,14 +1,11 @@
 """Whole modulator on transistors with the DWA logic cosimulated: mean code, start-up, power."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .ngspice import SimulationError, run_deck
-from .rawfile import RawfileError, read_rawfile
+from .ngspice import command_bench
 
 PERIOD = 50e-9
 RAMP = 100e-9
@@ -47,6 +44,21 @@ def codes(time, therms, at, vdd):
     """Output level of each clock in full-scale units, from the thermometer outputs sampled at the given times."""
     ones = sum((sample(time, therm, at) > vdd / 2).astype(int) for therm in therms)
     return (2 * ones - (LEVELS - 1)) / (LEVELS - 1)
+
+
+def check_selection(time, therms, sels, at, vdd):
+    """Every clock must select as many DAC units as therm has ones.
+
+    A change of the logic's output that the cosimulation loses leaves a unit selected or
+    dropped, which shows up here instead of as a wrong mean code.
+    """
+    ones = sum((sample(time, therm, at) > vdd / 2).astype(int) for therm in therms)
+    selected = sum((sample(time, sel, at) > vdd / 2).astype(int) for sel in sels)
+    wrong = np.flatnonzero(ones != selected)
+    if len(wrong):
+        clock = wrong[0]
+        raise MeasurementError(f"at clock {clock + 1} the DAC selects {selected[clock]} units for {ones[clock]} ones "
+                               f"of therm ({len(wrong)} clocks disagree)")
 
 
 def code_error(levels, input_fs):
@@ -118,31 +130,32 @@ xdut vinp vinn vrefp vrefn vcm ibias clk
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 phi1 vdd 0 vasmod
 
-* DWA logic through one-threshold bridges; the bridge delays stand for its 1.5 ns budget
+* DWA logic through one-threshold bridges. The 1.5 ns budget from therm to sel is the input
+* bridge's 0.5 ns, the wrapper's 0.4 ns, d_cosim's 0.3 ns and the output ramp's 0.3 ns. With
+* d_cosim's default 1 ns and no wrapper delay, changes of sel were lost, and with 1 ps
+* Icarus was asked to go back in time.
 abridge_in [phi1 rst_n dwa_en therm6 therm5 therm4 therm3 therm2 therm1 therm0]
 + [dphi1 drst_n ddwa_en dtherm6 dtherm5 dtherm4 dtherm3 dtherm2 dtherm1 dtherm0] to_logic
-.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1.2n fall_delay=1.2n
+.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.5n fall_delay=0.5n
 adwa [dphi1 drst_n ddwa_en dtherm6 dtherm5 dtherm4 dtherm3 dtherm2 dtherm1 dtherm0]
 + [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] dwa_logic
-.model dwa_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model dwa_logic d_cosim simulation="ivlng" delay=0.3n sim_args=["{vvp.name}"]
 abridge_out [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] [sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
 
 .save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
+.save v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(vdd) v(vrefp) v(vrefn)
 .save i(vsupply) i(vrefp_source) i(vrefn_source)
 .tran 0.1n {stop:.6g} 0 0.5n
+
+* ngspice drops trtol from 7 to 1 once a deck holds an XSPICE device, which doubled the
+* timepoints of this run. xtrtol gives the bridges' deck the usual 7 back.
+.control
+set xtrtol=7
+.endc
 .end
 """
-
-
-def compile_logic(folder):
-    vvp = folder / "dwa.vvp"
-    sources = [ROOT / "rtl" / "dwa.sv", ROOT / "benches" / "dwa_cosim.sv"]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, sources)], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SimulationError(f"iverilog failed: {done.stderr.strip()}")
-    return vvp
 
 
 def measure(raw, vdd):
@@ -150,6 +163,7 @@ def measure(raw, vdd):
     edges = clock_edges(CLOCKS)
     therms = [raw.real(f"v(therm{index})") for index in range(LEVELS - 1)]
     levels = codes(time, therms, edges + 0.5e-9, vdd)
+    check_selection(time, therms, [raw.real(f"v(sel{unit})") for unit in range(LEVELS)], edges + 0.5e-9, vdd)
     error, mean = code_error(levels, INPUT_FS)
     common_x1 = sample(time, (raw.real("v(xdut.x1p)") + raw.real("v(xdut.x1n)")) / 2, edges)
     common_x2 = sample(time, (raw.real("v(xdut.x2p)") + raw.real("v(xdut.x2n)")) / 2, edges)
@@ -162,23 +176,8 @@ def measure(raw, vdd):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"modulator: {missing} is not set; run this bench through signoff", file=sys.stderr)
-        return 2
-    try:
-        vvp = compile_logic(folder)
-        raw = read_rawfile(run_deck(deck(header, netlist, vvp, vdd), folder, "modulator"))
-        figures = measure(raw, vdd)
-    except (SimulationError, RawfileError, MeasurementError) as error:
-        print(f"modulator: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    logic = [ROOT / "rtl" / "dwa.sv", ROOT / "benches" / "dwa_cosim.sv"]
+    return command_bench("modulator", logic, deck, measure, MeasurementError)
 
 
 if __name__ == "__main__":

@@ -3,9 +3,10 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
-from .rawfile import read_rawfile
+from .rawfile import RawfileError, read_rawfile
 
 
 class SimulationError(Exception):
@@ -39,3 +40,37 @@ def run_deck(deck_text, folder, name):
         raise SimulationError(f"ngspice wrote no rawfile; see {log}")
     read_rawfile(raw)
     return raw
+
+
+def compile_logic(folder, name, sources):
+    """Icarus image of the SystemVerilog that a deck cosimulates.
+
+    Decks name it relative to the run folder, because ngspice lowercases the strings of a .model line.
+    """
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    vvp = Path(folder) / f"{name}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, sources)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog failed: {done.stderr.strip()}")
+    return vvp
+
+
+def command_bench(name, sources, deck, measure, measurement_error):
+    """Body of a signoff command bench: compile its logic, run its deck, print its figures."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"{name}: {missing} is not set; run this bench through signoff", file=sys.stderr)
+        return 2
+    try:
+        vvp = compile_logic(folder, name, sources)
+        raw = read_rawfile(run_deck(deck(header, netlist, vvp, vdd), folder, name))
+        figures = measure(raw, vdd)
+    except (SimulationError, RawfileError, measurement_error) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -8,15 +8,12 @@ edges, and a comparator's trip point is the middle of the bracket between the hi
 search trial that read 0 and the lowest that read 1.
 """
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .ngspice import SimulationError, run_deck
-from .rawfile import RawfileError, read_rawfile
+from .ngspice import command_bench
 from .waveform import crossings
 
 PERIOD = 50e-9
@@ -175,15 +172,6 @@ def measure(raw, vdd):
     return figures
 
 
-def compile_controller(folder):
-    vvp = Path(folder) / "sar_controller.vvp"
-    source = ROOT / "benches" / "sar_controller.sv"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(source)], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SimulationError(f"iverilog failed: {done.stderr.strip()}")
-    return vvp
-
-
 def dac_lines():
     """Series sources that add up the DAC bits into the differential u at node dac_sum."""
     lines = [f"vdac_base dac0 0 {-(2 ** (DAC_BITS - 1)) * DAC_LSB:.6g}"]
@@ -232,7 +220,7 @@ rx2n x_bench x2n 100
 abridge_in [strobe {therms}] [logic_strobe {logic_therms}] to_logic
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.1n fall_delay=0.1n
 acontroller [logic_strobe {logic_therms}] [{logic_code}] controller
-.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model controller d_cosim simulation="ivlng" sim_args=["{vvp.name}"]
 abridge_out [{logic_code}] [{code}] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1 t_rise=0.2n t_fall=0.2n
 
@@ -255,11 +243,11 @@ xdut up un x1p x1n x2p x2n vcm vrefp vrefn
 + phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost strobe
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 vdd_quantizer 0 quantizer
 
-* The clock generator's delay line sets hundreds of time points a clock, each of them
-* through every device. Looser Newton tolerance, device bypass and a 1 ns step limit
-* shorten the run. reltol=1e-3 moved a trip point by 0.75 mV against 1e-4, and bypass
-* was seen to make decisions within 1 mV of a trip disagree.
-.option reltol=1e-3 bypass=1
+* ngspice drops trtol from 7 to 1 once a deck holds an XSPICE device. xtrtol gives the
+* usual 7 back, which halves the timepoints.
+.control
+set xtrtol=7
+.endc
 
 .save v(strobe) v(up) v(un) v(x1p) v(x1n) v(x2p) v(x2n) {saved}
 .save v(vdd_quantizer) v(vrefp) v(vrefn) i(vquantizer) i(vrefp_source) i(vrefn_source)
@@ -269,23 +257,7 @@ xdut up un x1p x1n x2p x2n vcm vrefp vrefn
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"quantizer: {missing} is not set; run this bench through signoff", file=sys.stderr)
-        return 2
-    try:
-        vvp = compile_controller(folder)
-        raw = read_rawfile(run_deck(deck(header, netlist, vvp, vdd), folder, "quantizer"))
-        figures = measure(raw, vdd)
-    except (SimulationError, RawfileError, MeasurementError) as error:
-        print(f"quantizer: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command_bench("quantizer", [ROOT / "benches" / "sar_controller.sv"], deck, measure, MeasurementError)
 
 
 if __name__ == "__main__":
