@@ -68,27 +68,27 @@ Every switch is kept away from mid-rail or has its gate boosted, because no kit 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from one `signoff run signoff/vasmod.toml`, made by `.ci/run` on a clean clone of commit da14cc7. The modulator rows were read from that run's rawfiles while it was still running, after 182 to 203 of its 288 clocks, so their mean code covers clocks 32 to the last one reached and their final values are in that run's report. The model, the DWA bench and flow, and the layout are not built yet, so their rows stand in signoff/pending.
+Every figure below is from the schematic (no block is drawn yet) and comes from one `signoff run signoff/vasmod.toml`, made by `.ci/run` on a clean clone of commit 29f65c2, which ended in SIGNOFF OPEN. The model, the DWA bench and flow, and the layout are not built yet, so their rows stand in signoff/pending.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
-| function_typ | at most 0.03 FS | mean code 0.2549 FS at +0.25 FS, error 0.0049 FS | tt |
-| function_corners | at most 0.05 FS | mean code 0.2498 to 0.2564 FS, error at most 0.0064 FS | ss_hot, ss_cold, ff_cold |
-| startup | at most 32 clocks | both common modes within 50 mV of vcm from about the eighth clock after the ramp; x1 settles at 0.919 to 0.926 V, x2 at 0.916 to 0.932 V | all four |
-| power_typ | at most 9 mW | 3.6 mW from vdd and the references | tt |
+| function_typ | at most 0.03 FS | mean code 0.2500 FS over the 256 clocks after the first 32, at +0.25 FS | tt |
+| function_corners | at most 0.05 FS | mean code 0.2500 FS at every corner | all four |
+| startup | at most 32 clocks | 4 to 5 clocks from the start of the ramp until both common modes stay within 50 mV of vcm; x1 then sits at 0.919 to 0.926 V, x2 at 0.916 to 0.932 V | all four |
+| power_typ | at most 9 mW | 3.58 mW from vdd and the references | tt |
 | settling | at most 0.5% | at most 0.0016% | all four |
 | yield_settling | at least 29 of 30 | 30 of 30 settled, worst 0.037% | ss_hot, 30 samples |
-| window | at least 0 ns | 0.40 ns at ff_cold, 1.38 ns at tt, 2.6 to 2.9 ns at ss | all four |
+| window | at least 0 ns | 0.40 ns at ff_cold, 1.38 ns at tt, 2.57 and 2.89 ns at ss | all four |
 | ota1_gain | at least 46 dB | 58.1 to 60.4 dB | all four |
-| ota1_phase_margin | at least 55 deg | 90 to 105 deg | all four |
-| ota1_cm_phase_margin | at least 45 deg | 99 to 104 deg | all four |
+| ota1_phase_margin | at least 55 deg | 90.3 to 104.7 deg | all four |
+| ota1_cm_phase_margin | at least 45 deg | 98.6 to 103.6 deg | all four |
 | ota2_phase_margin | at least 55 deg | 62.6 to 67.9 deg | all four |
 | ota2_cm_phase_margin | at least 45 deg | 101.7 to 105.5 deg | all four |
-| yield_comparator_offset | at most 0.125 steps | 0.12 to 0.26 steps in the samples that trip, two samples out of the search window: unmet | ss_hot, 30 samples |
-| yield_comparator_delay | at most 5 ns | 2.7 to 3.0 ns where measured, four samples without a delay: unmet | ss_hot, 30 samples |
+| yield_comparator_offset | at most 0.125 steps | 0.122 to 0.278 steps in 28 samples, 1 of them within the limit; in samples 19 and 25 an outer comparator does not trip inside its 128 mV search window: unmet | ss_hot, 30 samples |
+| yield_comparator_delay | at most 5 ns | 2.74 to 2.81 ns in the 28 samples that measure; samples 19 and 25 give no delay: unmet | ss_hot, 30 samples |
 
-OTA1's phase margin in phi1 with the summers' load, a design figure, reads 52 to 62 degrees in the same run.
+In the same run the differential x1 peaked at 0.10 to 0.20 V and x2 at 0.11 to 0.14 V after start-up, depending on the corner, and the bench checked at every clock that the DAC selected as many units as therm had ones. OTA1's phase margin in phi1 with the summers' load, a design figure, reads 52 to 62 degrees.
 
 ## Run time
 
-The whole-circuit bench is the longest run by far. In the CI run above, on 8 shared cores, it reached about 85 clocks in its first 25 minutes at every corner, which puts one 288-clock corner at about 85 minutes, against the plan's 5 to 15. In the same run a quantizer sample took up to 8 minutes (30 samples, 168 minutes of CPU in all), a settling run up to 52 s (34 runs, 23 minutes), and the ota1 and ota2 decks a few seconds a corner. `.ci/run` prints each bench's runs, total and longest time through `python3 -m vasmod_measure.bench_times`, which takes them from the file times of the run folders, because report.json keeps only the time of each check and decks with a .control block print no elapsed time.
+The run above took 50.5 minutes of wall time on 8 cores. The whole-circuit bench is the longest by far, 40 to 44 minutes a corner with the four corners in parallel (8 to 10 s of CPU a clock under that load), against the plan's 5 to 15 minutes. A quantizer sample took up to 7 minutes (30 samples, 188 minutes of CPU in all), a settling run up to 58 s (34 runs, 27 minutes), and the ota1 and ota2 decks a few seconds a corner. `.ci/run` prints each bench's runs, total and longest time through `python3 -m vasmod_measure.bench_times`, which takes them from the file times of the run folders, because report.json keeps only the time of each check and decks with a .control block print no elapsed time.
