@@ -36,7 +36,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **The DAC's gating logic cost simulation time.** Each unit first had a NAND and a NOR that gated its reference switches with phi2d, eleven transistors a unit and 198 in all. Every transistor is evaluated at every timepoint of the 288-clock run. A unit is now a reference inverter between vrefp and vrefn, driven by the sel path, and an NMOS series switch with a boosted phi2d gate, four transistors in all. sel moves only while phi2d is low, so the inverter's edges never reach the plate. The DAC levels (+7U with no unit selected, -9U with all eight) were checked on the integrator with an ideal amplifier before and after.
 
-**A looser reltol broke the loop.** With reltol = 1e-3 the whole circuit ran about 1.8 times faster, but over the first 13 clocks at tt its codes ran to 0 and 7 and x1 swung by three steps, where reltol = 1e-4 gave codes of 3 to 5 and x1 within one step. The charge on the floating summing nodes is not kept well enough at 1e-3, so the whole-circuit run keeps the configuration's 1e-4.
+**A looser reltol broke the loop.** With reltol = 1e-3 the whole circuit ran about 1.8 times faster, but over the first 13 clocks at tt its codes ran to 0 and 7 and x1 swung by three steps, where reltol = 1e-4 gave codes of 3 to 5 and x1 within one step. The charge on the floating summing nodes was taken to be kept too loosely at 1e-3, and the whole-circuit run keeps the configuration's 1e-4. The trial came before the lost changes of sel described below, which give the same symptom, and it has not been repeated since.
 
 **Interpolated rawfiles had duplicate rows.** With .option interp and the XSPICE bridges, ngspice wrote rows whose times went backwards and a point count that disagreed with the data. The modulator bench writes every timepoint instead, and the reader refuses a data section whose size disagrees with its header.
 
@@ -54,6 +54,6 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **A systematic trip error remains.** With no mismatch at ss_hot the trips sit 0.14 steps out, growing with |y|, because the decision overlaps the release of the u switches, whose resistance follows the signal. It is why the offset yield row stays unmet.
 
-**Device bypass and a looser reltol made decisions disagree.** The quantizer bench first ran with reltol = 1e-3 and bypass = 1 to save time. In two of the 30 ss_hot samples a comparator then read 0 at 1 mV above the trip point that its own search had just found, and those samples gave no delay. A separate trial had bypass alone make decisions within 1 mV of a trip disagree. The bench now keeps the configuration's reltol = 1e-4, has no bypass, and sets xtrtol = 7 as the whole-circuit bench does. Sample 2, one of the two, was run again with these settings and measured 0.26 steps and 2.79 ns.
+**Device bypass and a looser reltol made decisions disagree.** The quantizer bench first ran with reltol = 1e-3 and bypass = 1 to save time. In two of the 30 ss_hot samples a comparator then read 0 at 1 mV above the trip point that its own search had just found, and those samples gave no delay. A separate trial had bypass alone make decisions within 1 mV of a trip disagree. The bench now keeps the configuration's reltol = 1e-4, has no bypass, and sets xtrtol = 7 as the whole-circuit bench does. In the CI run of 29f65c2 with these settings both samples measured, sample 2 at 0.26 steps and 2.78 ns and sample 5 at 0.23 steps and 2.74 ns.
 
 **Larger threshold drivers moved the trips outward.** Reference inverters of 4 and 2 um in place of 1 and 0.5 um were tried against the comparators' kickback on the threshold nodes. At tt the outer trips moved 4 to 6% outward and the largest offset rose from 0.077 to 0.131 steps, while three ss_hot samples read 0.14 to 0.19 steps against 0.14 to 0.26. They were not taken.
