@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import command_bench
+from .ngspice import XSPICE_TRTOL, command_bench
 
 PERIOD = 50e-9
 RAMP = 100e-9
@@ -40,9 +40,14 @@ def sample(time, wave, at):
     return np.interp(at, time, wave)
 
 
+def count_high(time, waves, at, vdd):
+    """How many of the logic waves are high at each of the given times."""
+    return sum((sample(time, wave, at) > vdd / 2).astype(int) for wave in waves)
+
+
 def codes(time, therms, at, vdd):
     """Output level of each clock in full-scale units, from the thermometer outputs sampled at the given times."""
-    ones = sum((sample(time, therm, at) > vdd / 2).astype(int) for therm in therms)
+    ones = count_high(time, therms, at, vdd)
     return (2 * ones - (LEVELS - 1)) / (LEVELS - 1)
 
 
@@ -52,8 +57,8 @@ def check_selection(time, therms, sels, at, vdd):
     A change of the logic's output that the cosimulation loses leaves a unit selected or
     dropped, which shows up here instead of as a wrong mean code.
     """
-    ones = sum((sample(time, therm, at) > vdd / 2).astype(int) for therm in therms)
-    selected = sum((sample(time, sel, at) > vdd / 2).astype(int) for sel in sels)
+    ones = count_high(time, therms, at, vdd)
+    selected = count_high(time, sels, at, vdd)
     wrong = np.flatnonzero(ones != selected)
     if len(wrong):
         clock = wrong[0]
@@ -148,12 +153,7 @@ abridge_out [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] [sel7 sel6 sel5 se
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(vdd) v(vrefp) v(vrefn)
 .save i(vsupply) i(vrefp_source) i(vrefn_source)
 .tran 0.1n {stop:.6g} 0 0.5n
-
-* ngspice drops trtol from 7 to 1 once a deck holds an XSPICE device, which doubled the
-* timepoints of this run. xtrtol gives the bridges' deck the usual 7 back.
-.control
-set xtrtol=7
-.endc
+{XSPICE_TRTOL}
 .end
 """
 

@@ -13,6 +13,13 @@ class SimulationError(Exception):
     pass
 
 
+# ngspice drops trtol from 7 to 1 once a deck holds an XSPICE device, which doubles the
+# timepoints of a cosimulated run. xtrtol gives such a deck the usual 7 back.
+XSPICE_TRTOL = """.control
+set xtrtol=7
+.endc"""
+
+
 ERROR_LINE = re.compile(r"(?m)^\s*(?:(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:).*$|^.*(?:simulation\(s\) aborted|Timestep too small|"
                         r"Unable to open input file|no such command|Too (?:few|many) parameters for subcircuit).*$")
 

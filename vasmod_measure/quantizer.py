@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import command_bench
+from .ngspice import XSPICE_TRTOL, command_bench
 from .waveform import crossings
 
 PERIOD = 50e-9
@@ -243,11 +243,7 @@ xdut up un x1p x1n x2p x2n vcm vrefp vrefn
 + phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost strobe
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 vdd_quantizer 0 quantizer
 
-* ngspice drops trtol from 7 to 1 once a deck holds an XSPICE device. xtrtol gives the
-* usual 7 back, which halves the timepoints.
-.control
-set xtrtol=7
-.endc
+{XSPICE_TRTOL}
 
 .save v(strobe) v(up) v(un) v(x1p) v(x1n) v(x2p) v(x2n) {saved}
 .save v(vdd_quantizer) v(vrefp) v(vrefn) i(vquantizer) i(vrefp_source) i(vrefn_source)
@@ -257,7 +253,8 @@ set xtrtol=7
 
 
 def main():
-    return command_bench("quantizer", [ROOT / "benches" / "sar_controller.sv"], deck, measure, MeasurementError)
+    logic = [ROOT / "benches" / "sar_controller.sv"]
+    return command_bench("quantizer", logic, deck, measure, MeasurementError)
 
 
 if __name__ == "__main__":
