@@ -40,9 +40,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Interpolated rawfiles had duplicate rows.** With .option interp and the XSPICE bridges, ngspice wrote rows whose times went backwards and a point count that disagreed with the data. The modulator bench writes every timepoint instead, and the reader refuses a data section whose size disagrees with its header.
 
-**The whole-circuit run was slow.** At about 1,300 timepoints a clock and 730 transistors, one clock of the whole circuit cost about 10 s of CPU, so a 288-clock corner took well over an hour where the plan budgeted 5 to 15 minutes, and CI's 60-minute limit stopped all four corners. The timepoints gathered in the 8 ns after each clock edge. A trial that shortened the clock generator's delay line from 23 stages to 11 cut only 9% of them. The cause lay in ngspice. Once a deck holds an XSPICE device, ngspice lowers trtol from 7 to 1 unless the control variable xtrtol is set. The bridges to the DWA logic therefore halved every step, and .option trtol had no effect. With `set xtrtol=7` an 8-clock run at tt took 56 s instead of 128 s, with the same seven codes and x1 within 11 mV of the earlier run. KLU was tried as well and dropped, because it sent the same 8-clock run to different codes.
+**The whole-circuit run was slow.** At about 1,300 timepoints a clock and 730 transistors, one clock of the whole circuit cost about 10 s of CPU, so a 288-clock corner took well over an hour where the plan budgeted 5 to 15 minutes, and CI's 60-minute limit stopped all four corners. The timepoints gathered in the 8 ns after each clock edge. A trial that shortened the clock generator's delay line from 23 stages to 11 cut only 9% of them. The cause lay in ngspice. Once a deck holds an XSPICE device, ngspice lowers trtol from 7 to 1 unless the control variable xtrtol is set. The bridges to the DWA logic therefore halved every step, and .option trtol had no effect. In an 8-clock copy of the modulator bench's deck at tt (schematic, run by hand in ngspice with the run folder of `signoff sim signoff/vasmod.toml modulator --corner tt`), `set xtrtol=7` cut the run from 128 s to 56 s, with the same seven codes and x1 within 11 mV. KLU was tried in the same copy and dropped, because it sent the run to different codes.
 
-**The cosimulation lost changes of sel.** With trtol back at 7, one whole-circuit run at tt held a DAC unit selected while all seven comparators read 0, so the first integrator received a fraction of its feedback and both integrators stayed at the rails for 270 clocks. Icarus had set sel to zero. ngspice's d_cosim passes an output change straight on when it falls within its output delay (1 ns by default) of the current time, and a second such change in the same call marks the first one unchanged, which drops it. Longer steps put several comparators' decisions into one call. The bench wrapper now passes sel on through a 0.4 ns inertial delay, longer than a d_cosim delay of 0.3 ns, so no two changes meet in one call, and the bridges make up the rest of the 1.5 ns budget. A 1 ps d_cosim delay was tried first and made ngspice ask Icarus to go back in time. The modulator bench also checks at every clock that the DAC selects as many units as therm has ones, and fails where it does not.
+**The cosimulation lost changes of sel.** With trtol back at 7, `signoff sim signoff/vasmod.toml modulator --corner tt` (schematic) held a DAC unit selected while all seven comparators read 0, so the first integrator received a fraction of its feedback and both integrators stayed at the rails for 270 clocks. Icarus had set sel to zero. ngspice's d_cosim passes an output change straight on when it falls within its output delay (1 ns by default) of the current time, and a second such change in the same call marks the first one unchanged, which drops it. Longer steps put several comparators' decisions into one call. The bench wrapper now passes sel on through a 0.4 ns inertial delay, longer than a d_cosim delay of 0.3 ns, so no two changes meet in one call, and the bridges make up the rest of the 1.5 ns budget. A 1 ps d_cosim delay was tried first and made ngspice ask Icarus to go back in time. The modulator bench also checks at every clock that the DAC selects as many units as therm has ones, and fails where it does not.
 
 ## Quantizer
 
@@ -54,6 +54,6 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **A systematic trip error remains.** With no mismatch at ss_hot the trips sit 0.14 steps out, growing with |y|, because the decision overlaps the release of the u switches, whose resistance follows the signal. It is why the offset yield row stays unmet.
 
-**Device bypass and a looser reltol made decisions disagree.** The quantizer bench first ran with reltol = 1e-3 and bypass = 1 to save time. In two of the 30 ss_hot samples a comparator then read 0 at 1 mV above the trip point that its own search had just found, and those samples gave no delay. A separate trial had bypass alone make decisions within 1 mV of a trip disagree. The bench now keeps the configuration's reltol = 1e-4, has no bypass, and sets xtrtol = 7 as the whole-circuit bench does. In the CI run of 29f65c2 with these settings both samples measured, sample 2 at 0.26 steps and 2.78 ns and sample 5 at 0.23 steps and 2.74 ns.
+**Device bypass and a looser reltol made decisions disagree.** The quantizer bench first ran with reltol = 1e-3 and bypass = 1 to save time. In two of the 30 ss_hot samples a comparator then read 0 at 1 mV above the trip point that its own search had just found, and those samples gave no delay. A separate trial had bypass alone make decisions within 1 mV of a trip disagree. The bench now keeps the configuration's reltol = 1e-4, has no bypass, and sets xtrtol = 7 as the whole-circuit bench does. In the CI run of 29f65c2 (`signoff run`, schematic) with these settings both samples measured, sample 2 at 0.26 steps and 2.78 ns and sample 5 at 0.23 steps and 2.74 ns.
 
-**Larger threshold drivers moved the trips outward.** Reference inverters of 4 and 2 um in place of 1 and 0.5 um were tried against the comparators' kickback on the threshold nodes. At tt the outer trips moved 4 to 6% outward and the largest offset rose from 0.077 to 0.131 steps, while three ss_hot samples read 0.14 to 0.19 steps against 0.14 to 0.26. They were not taken.
+**Larger threshold drivers moved the trips outward.** Reference inverters of 4 and 2 um in place of 1 and 0.5 um were tried against the comparators' kickback on the threshold nodes. In `signoff sim signoff/vasmod.toml quantizer --corner tt --samples 0` (schematic) the outer trips moved 4 to 6% outward and the largest offset rose from 0.077 to 0.131 steps, while the first three ss_hot samples (`--corner ss_hot --samples 3`) read 0.14 to 0.19 steps against 0.14 to 0.26. They were not taken.
