@@ -138,8 +138,8 @@ cwire_out out vss 1f ; wire estimate
 .control
 set num_threads=1
 * clocked run: four clocks at 20 MHz, to the rise of phi1 in the fifth
-save v(vdd) v(phi1) v(phi2) v(phi2d) v(strobe) v(q) v(q_b) v(x1p) v(x1n) v(sel3)
-+ v(xint.xdac_p3.reference) v(xint.xdac_n3.reference)
+* Every node is saved, because the gate stress is checked on every thin-oxide device.
+save all
 tran 0.02n 215n 0 0.1n
 write settling_clocked.raw
 * stretched run: the same clocks with 75 ns low times, so every phi2 lasts about 73 ns

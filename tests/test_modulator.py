@@ -4,6 +4,7 @@ import pytest
 from rawfiles import write_rawfile
 from vasmod_measure import modulator
 from vasmod_measure.modulator import MeasurementError
+from vasmod_measure.netlist import Device
 from vasmod_measure.rawfile import read_rawfile
 
 VDD = 1.8
@@ -124,13 +125,50 @@ def test_measure_reads_a_whole_run(tmp_path):
     cm = np.where(time < edges[9], 0.3, 0.9)
     names = ["time"] + [f"v(therm{index})" for index in range(7)] + [
         "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(vdd)", "v(vrefp)", "v(vrefn)",
-        "i(vsupply)", "i(vrefp_source)", "i(vrefn_source)"] + [f"v(sel{unit})" for unit in range(8)]
+        "i(vsupply)", "i(vrefp_source)", "i(vrefn_source)", "v(vcm)", "i(vcm_source)"] + [
+        f"v(sel{unit})" for unit in range(8)]
     columns = [time, *waves, cm + 0.05, cm - 0.05, np.full_like(time, 0.9), np.full_like(time, 0.9),
                np.full_like(time, VDD), np.full_like(time, 1.3), np.full_like(time, 0.5),
                np.full_like(time, -1e-3), np.zeros_like(time), np.zeros_like(time),
-               *rotated(ones, edges + 0.5e-9, time)]
+               np.full_like(time, 0.9), np.full_like(time, -0.5e-3), *rotated(ones, edges + 0.5e-9, time)]
     raw = read_rawfile(write_rawfile(tmp_path / "run.raw", names, columns))
     figures = modulator.measure(raw, VDD)
     assert figures["mean_code_fs"] == pytest.approx((3 * 1 + 3) / 4 / 7)
     assert figures["startup_clocks"] == 9 + 1 + 2
-    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
+    # 1 mA from vdd and 0.5 mA from vcm
+    assert figures["power_mw"] == pytest.approx(1.8 + 0.45, rel=1e-3)
+
+
+def boosted_run(tmp_path, plateaus, gate_of_switch):
+    """Plain phase high from 5 to 20 ns of each clock, its boosted copy at the given plateau per clock,
+    and one switch from the boosted phase's node to 0.5 V."""
+    time = np.arange(0, 50e-9 * len(plateaus), 0.05e-9)
+    high = (time % 50e-9 > 5e-9) & (time % 50e-9 < 20e-9)
+    boosted = np.where(high, np.repeat(plateaus, len(time) // len(plateaus)), 0.0)
+    names = ["time", "v(xdut.phi1d)", "v(xdut.phi1d_boost)", "v(xdut.phi2d)", "v(xdut.phi2d_boost)", "v(node)"]
+    columns = [time, np.where(high, VDD, 0.0), boosted, np.where(high, VDD, 0.0), boosted * gate_of_switch,
+               np.full_like(time, 0.5)]
+    switch = Device("xswitch", "sky130_fd_pr__nfet_01v8", "node", "xdut.phi1d_boost", "node", "0")
+    return read_rawfile(write_rawfile(tmp_path / "boost.raw", names, columns)), [switch]
+
+
+def test_switch_figures_of_a_known_boost(tmp_path):
+    plateaus = [1.0] * modulator.SETTLE_CLOCKS + [2.5, 2.4, 2.6]
+    raw, stressed = boosted_run(tmp_path, plateaus, gate_of_switch=1.0)
+    figures = modulator.switch_figures(raw, VDD, stressed)
+    assert figures["gate_overstress_v"] == pytest.approx(2.6 - 0.5 - VDD)
+    assert figures["boost_low_v"] == pytest.approx(2.4)
+    assert figures["boost_high_v"] == pytest.approx(2.6)
+
+
+def test_switch_figures_take_the_lower_phase(tmp_path):
+    plateaus = [1.0] * modulator.SETTLE_CLOCKS + [2.5, 2.5]
+    raw, stressed = boosted_run(tmp_path, plateaus, gate_of_switch=0.9)
+    assert modulator.switch_figures(raw, VDD, stressed)["boost_low_v"] == pytest.approx(2.25)
+
+
+def test_switch_figures_need_the_stressed_nodes(tmp_path):
+    raw, _ = boosted_run(tmp_path, [1.0] * modulator.SETTLE_CLOCKS + [2.5, 2.5], gate_of_switch=1.0)
+    lost = Device("xlost", "sky130_fd_pr__nfet_01v8", "nowhere", "xdut.phi1d_boost", "node", "0")
+    with pytest.raises(MeasurementError, match="nowhere"):
+        modulator.switch_figures(raw, VDD, [lost])

@@ -18,6 +18,7 @@ STEP = 0.457  # x1 moves between -1 and +1 step
 D, G1, G2 = 3.5, 4.5, 0.5
 STROBE_LAG, COMPARATOR = 0.2, 1.2
 SEL_LAG, SEL_A, SEL_B, REFERENCE = 1.0, 0.1, 0.05, 0.05
+BOOST1, BOOST2 = 2.5, 2.45  # boosted plateaus, V
 
 
 def pulses(time, intervals):
@@ -31,7 +32,7 @@ def pulses(time, intervals):
 
 
 def synthetic(low_ns, taus_ns, clocks=4, tail_ns=13, swap=False, overlap=False, q_moves=True,
-              up_first=True, same_way=False):
+              up_first=True, same_way=False, drift=0.0):
     """One run of the deck's four clocks: phases, comparator, sel path and x1.
 
     taus_ns: x1's time constant in each integration."""
@@ -51,7 +52,10 @@ def synthetic(low_ns, taus_ns, clocks=4, tail_ns=13, swap=False, overlap=False, 
     code = [n % 2 for n in range(clocks + 1)]  # sel3: k = 6 in odd integrations
     sel_edges = [f + SEL_LAG * ns for f in falls]
     sel3 = [(sel_edges[n], sel_edges[n + 1]) for n in range(1, clocks, 2)]
+    phi1d = [(r + (D + 0.5) * ns, f + 0.5 * ns) for r, f in zip(rises, falls)]
     vectors = {"phi1": pulses(time, phi1), "phi2": pulses(time, phi2), "phi2d": pulses(time, phi2d),
+               "phi1d": pulses(time, phi1d), "phi1d_boost": pulses(time, phi1d) * BOOST1 / VDD,
+               "phi2d_boost": pulses(time, phi2d) * BOOST2 / VDD,
                "strobe": pulses(time, strobe), "q": pulses(time, q_intervals), "sel3": pulses(time, sel3)}
     # reference nodes: the positive unit follows sel_b, the negative unit sel_a, each a little later
     for unit, lag, selected_high in (("xint.xdac_p3", SEL_B + REFERENCE, True), ("xint.xdac_n3", SEL_A + REFERENCE, False)):
@@ -64,6 +68,7 @@ def synthetic(low_ns, taus_ns, clocks=4, tail_ns=13, swap=False, overlap=False, 
     targets = [sign * STEP / 2 * (1 if n % 2 == 0 else -1) for n in range(clocks)]
     if same_way:
         targets = [sign * STEP / 2 * n for n in range(clocks)]
+    targets = [target + (n + 1) * drift for n, target in enumerate(targets)]
     x1 = np.zeros_like(time)
     value = 0.0
     for n, start in enumerate(phi2_start[:clocks]):
@@ -185,12 +190,35 @@ def test_garbled_rawfile_fails(tmp_path):
 
 def test_main_prints_and_fails(tmp_path, monkeypatch, capsys):
     write_runs(tmp_path, synthetic(25, (1, 1, 4, 4)), synthetic(75, (1, 1, 1, 1)))
+    (tmp_path / "run.sp").write_text("switch on the boosted phase\n"
+                                     "xswitch x1p phi2d_boost 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.end\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     assert settling.main() == 0
     printed = capsys.readouterr().out
     assert "settled = 0" in printed and "window_margin_ns = " in printed
+    assert f"gate_overstress_v = {BOOST2 - VDD:.6g}" in printed
+    assert f"boost_low_v = {BOOST2:.6g}" in printed and f"boost_high_v = {BOOST1:.6g}" in printed
+    (tmp_path / "run.sp").unlink()
+    assert settling.main() == 1
+    (tmp_path / "run.sp").write_text("switch on a node the run lacks\n"
+                                     "xswitch nowhere phi2d_boost 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.end\n")
+    assert settling.main() == 1
     (tmp_path / settling.CLOCKED).unlink()
     assert settling.main() == 1
     monkeypatch.delenv("SIGNOFF_DIR")
     assert settling.main() == 1
+
+
+@pytest.mark.parametrize("drift", [0.012, -0.005])
+def test_offset_is_the_drift_of_each_integration(tmp_path, drift):
+    write_runs(tmp_path, synthetic(25, (1, 1, 1, 1), drift=drift), synthetic(75, (1, 1, 1, 1), drift=drift))
+    result = measure(*load(tmp_path))
+    assert result["offset_mv"] == pytest.approx(drift * 1e3, abs=0.01)
+    assert result["integrator_gain"] == pytest.approx(STEP / (4 * settling.UNIT), rel=1e-3)
+
+
+def test_offset_needs_alternating_steps(tmp_path):
+    write_runs(tmp_path, synthetic(25, (1, 1, 1, 1), same_way=True), synthetic(75, (1, 1, 1, 1), same_way=True))
+    with pytest.raises(MeasurementError):
+        settling.offset_and_gain(load(tmp_path)[1])

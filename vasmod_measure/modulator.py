@@ -5,7 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .netlist import NetlistError, flatten
 from .ngspice import XSPICE_TRTOL, command_bench
+from .overstress import StressError, boosted_plateau, boosted_scope, gate_stress, nodes_of
 
 PERIOD = 50e-9
 RAMP = 100e-9
@@ -20,7 +22,10 @@ CM_TOLERANCE = 0.05
 LEVELS = 8
 
 ROOT = Path(__file__).resolve().parent.parent
+PORTS = ["vinp", "vinn", "vrefp", "vrefn", "vcm", "ibias", "clk", *(f"therm{index}" for index in range(7)),
+         *(f"sel{unit}" for unit in range(8)), "phi1", "vdd", "0"]
 UPPER_CELLS = ["integrator1", "integrator2", "quantizer", "vasmod"]
+BOOSTED_PHASES = (("xdut.phi1d_boost", "xdut.phi1d"), ("xdut.phi2d_boost", "xdut.phi2d"))
 
 
 class MeasurementError(Exception):
@@ -97,15 +102,34 @@ def mean_power(time, supplies, start, stop):
     return total
 
 
-def deck(header, netlist, vvp, vdd):
-    includes = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in UPPER_CELLS)
+def includes(header, netlist):
+    cells = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in UPPER_CELLS)
+    return f".include {header}\n.include {netlist}\n{cells}"
+
+
+def stressed_devices(header, netlist):
+    """The boosted and bootstrapped switches, and every device of the boosters and bootstraps.
+
+    Only their nodes are saved, because every node of 288 clocks would fill gigabytes."""
+    circuit = f"{includes(header, netlist)}\nxdut {' '.join(PORTS)} vasmod\n"
+    try:
+        devices, cells = flatten(circuit, ROOT)
+    except NetlistError as error:
+        raise MeasurementError(str(error)) from None
+    scope = boosted_scope(devices, cells, {boosted for boosted, _ in BOOSTED_PHASES})
+    if not scope:
+        raise MeasurementError("the netlist has no boosted or bootstrapped switch")
+    return scope
+
+
+def deck(header, netlist, vvp, vdd, stressed=()):
     differential = INPUT_FS * FULL_SCALE
     stop = RAMP + PERIOD * (CLOCKS + 1.2)
     ramp = f"{RAMP:.4g}"
+    phases = {node for pair in BOOSTED_PHASES for node in pair}
+    stress_nodes = "\n".join(f".save v({node})" for node in sorted(phases | set(nodes_of(stressed))))
     return f"""vasmod modulator, +{INPUT_FS} FS DC
-.include {header}
-.include {netlist}
-{includes}
+{includes(header, netlist)}
 
 * supplies and references ramp from zero
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -131,9 +155,7 @@ rclk clk_bench clk 50
 vrst_source rst_n 0 pwl(0 0 {RAMP + PERIOD:.4g} 0 {RAMP + PERIOD + 0.2e-9:.4g} {vdd})
 vdwa_en dwa_en 0 {vdd}
 
-xdut vinp vinn vrefp vrefn vcm ibias clk
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 phi1 vdd 0 vasmod
+xdut {' '.join(PORTS)} vasmod
 
 * DWA logic through one-threshold bridges. The 1.5 ns budget from therm to sel is the input
 * bridge's 0.5 ns, the wrapper's 0.4 ns, d_cosim's 0.3 ns and the output ramp's 0.3 ns. With
@@ -151,14 +173,27 @@ abridge_out [dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] [sel7 sel6 sel5 se
 .save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6)
 .save v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(vdd) v(vrefp) v(vrefn)
-.save i(vsupply) i(vrefp_source) i(vrefn_source)
+.save i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source)
+{stress_nodes}
 .tran 0.1n {stop:.6g} 0 0.5n
 {XSPICE_TRTOL}
 .end
 """
 
 
-def measure(raw, vdd):
+def switch_figures(raw, vdd, stressed):
+    """Gate stress of the boosted and bootstrapped switches over the whole run, less vdd, and the
+    boosted phases' plateaus after start-up."""
+    try:
+        worst, _ = gate_stress(raw, stressed)
+        lows, highs = zip(*(boosted_plateau(raw.time, raw.real(f"v({boosted})"), raw.real(f"v({plain})"), vdd / 2,
+                                            skip=SETTLE_CLOCKS) for boosted, plain in BOOSTED_PHASES))
+    except StressError as error:
+        raise MeasurementError(str(error)) from None
+    return {"gate_overstress_v": worst - vdd, "boost_low_v": min(lows), "boost_high_v": max(highs)}
+
+
+def measure(raw, vdd, stressed=()):
     time = raw.time
     edges = clock_edges(CLOCKS)
     therms = [raw.real(f"v(therm{index})") for index in range(LEVELS - 1)]
@@ -171,13 +206,26 @@ def measure(raw, vdd):
     start, stop = edges[SETTLE_CLOCKS - 1], edges[-1]
     power = mean_power(time, [(raw.real("v(vdd)"), raw.real("i(vsupply)")),
                               (raw.real("v(vrefp)"), raw.real("i(vrefp_source)")),
-                              (raw.real("v(vrefn)"), raw.real("i(vrefn_source)"))], start, stop)
-    return {"code_error_fs": error, "mean_code_fs": mean, "startup_clocks": startup, "power_mw": power * 1e3}
+                              (raw.real("v(vrefn)"), raw.real("i(vrefn_source)")),
+                              (raw.real("v(vcm)"), raw.real("i(vcm_source)"))], start, stop)
+    figures = {"code_error_fs": error, "mean_code_fs": mean, "startup_clocks": startup, "power_mw": power * 1e3}
+    if stressed:
+        figures |= switch_figures(raw, vdd, stressed)
+    return figures
 
 
 def main():
     logic = [ROOT / "rtl" / "dwa.sv", ROOT / "benches" / "dwa_cosim.sv"]
-    return command_bench("modulator", logic, deck, measure, MeasurementError)
+    stressed = []
+
+    def build(header, netlist, vvp, vdd):
+        stressed.extend(stressed_devices(header, netlist))
+        return deck(header, netlist, vvp, vdd, stressed)
+
+    def figures(raw, vdd):
+        return measure(raw, vdd, stressed)
+
+    return command_bench("modulator", logic, build, figures, MeasurementError)
 
 
 if __name__ == "__main__":

@@ -13,12 +13,16 @@ from pathlib import Path
 
 import numpy as np
 
+from .netlist import NetlistError, devices
+from .overstress import OXIDE_MARGIN, StressError, boosted_plateau, gate_stress
 from .rawfile import RawfileError, read_rawfile
 from .waveform import crossings
 
 CLOCKED = "settling_clocked.raw"
 STRETCHED = "settling_stretched.raw"
 STEPS = (2, 3)  # the deck's third and fourth integrations, x1 up then down
+UNIT = 0.1143  # U at the input, V
+CHARGES = (2, -4, 4, -4)  # u - v of the deck's integrations, in U
 DECISIONS = (1, 2, 3)  # clocks whose comparator input has just changed sign
 SETTLE_NS = 20.0
 SETTLED_PCT = 0.5
@@ -148,6 +152,24 @@ def settling_error(clocked, stretched, indices=STEPS):
     return max(errors), steps
 
 
+def offset_and_gain(stretched):
+    """First integrator's input-referred offset in V and its charge-transfer gain, from the settled x1
+    after the second to fourth integrations of the stretched run.
+
+    Each integration moves x1 by gain (u - v) + offset, and u - v is -4U, +4U, -4U there, so the
+    offset is (d1 + 2 d2 + d3) / 4 and the gain (2 d2 - d1 - d3) / 16U. A gain below zero means
+    that x1 moves against u - v."""
+    settled = []
+    for index in range(len(CHARGES)):
+        _, _, _, fall, _ = stretched.phase(index)
+        settled.append(value_at(stretched.time, stretched.x1, fall - 1e-9))
+    d1, d2, d3 = np.diff(settled)
+    if not np.sign(d1) == np.sign(d3) == -np.sign(d2):
+        raise MeasurementError(f"x1 moved by {d1 * 1e3:.1f}, {d2 * 1e3:.1f} and {d3 * 1e3:.1f} mV, which do not "
+                               f"alternate as u - v does")
+    return (d1 + 2 * d2 + d3) / 4, (2 * d2 - d1 - d3) / (16 * UNIT)
+
+
 def comparator_delays(run, indices=DECISIONS, every=True):
     """Per clock: (time from phi1's fall to the comparator's decision, strobe to decision), in s.
 
@@ -204,7 +226,24 @@ def measure(clocked, stretched, sample=False):
         figures["dac_driver_ns"] = dac * 1e9
         figures["window_margin_ns"] = min(margins) * 1e9
     figures["step_down_mv"], figures["step_up_mv"] = (step * 1e3 for step in sorted(steps))
+    offset, gain = offset_and_gain(stretched)
+    figures["offset_mv"], figures["integrator_gain"] = offset * 1e3, gain
     return figures
+
+
+def switch_figures(clocked, deck):
+    """Gate stress over every thin-oxide device of the deck, and the boosted phases' plateaus.
+
+    gate_overstress_v is the largest gate-to-source or gate-to-drain voltage less vdd."""
+    vdd = 2 * clocked.half
+    try:
+        worst, where = gate_stress(clocked.raw, devices(deck))
+        lows, highs = zip(*(boosted_plateau(clocked.time, clocked.vector(boosted), clocked.vector(plain), clocked.half)
+                            for boosted, plain in (("phi1d_boost", "phi1d"), ("phi2d_boost", "phi2d"))))
+    except (NetlistError, StressError) as error:
+        raise MeasurementError(str(error)) from None
+    figures = {"gate_overstress_v": worst - vdd, "boost_low_v": min(lows), "boost_high_v": max(highs)}
+    return figures, where
 
 
 def load(folder):
@@ -224,14 +263,18 @@ def main():
         return 1
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     try:
-        figures = measure(*load(folder), sample=sample)
+        clocked, stretched = load(folder)
+        figures = measure(clocked, stretched, sample=sample)
+        stress, where = switch_figures(clocked, Path(folder) / "run.sp")
     except MeasurementError as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1
     if "window_margin_ns" not in figures:
         print("settling: the comparator repeated its decision in every clock of this mismatch sample, "
               "so the window is not measured here")
-    for name, value in figures.items():
+    stressed = "over" if stress["gate_overstress_v"] > OXIDE_MARGIN else "within"
+    print(f"settling: the largest gate voltage, on {where}, is {stressed} vdd + {OXIDE_MARGIN} V")
+    for name, value in (figures | stress).items():
         print(f"{name} = {value:.6g}")
     return 0
 

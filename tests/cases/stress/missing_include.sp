@@ -1,0 +1,3 @@
+Deck whose include is missing
+.include not_here.spice
+.end
