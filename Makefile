@@ -1,5 +1,6 @@
 CONFIG := signoff/vasmod.toml
 SIGNOFF_SIM := signoff sim $(CONFIG)
+PYTHON_EXE ?= python3
 
 .PHONY: typ corners mc switches layout extract model sndr datasheet test signoff
 
@@ -11,9 +12,11 @@ typ:
 corners:
 	$(SIGNOFF_SIM) modulator ota1 ota2 settling quantizer --samples 0
 
-# the yield rows: 30 fixed-seed mismatch samples at ss_hot
+# the yield rows and the first integrator's offset: 30 fixed-seed mismatch samples at ss_hot,
+# then the whole modulator on four fixed-seed samples at 1.62 V
 mc:
 	$(SIGNOFF_SIM) settling quantizer --corner ss_hot --samples 30
+	$(SIGNOFF_SIM) modulator --corner ss_hot --samples 4
 
 # on-resistance of the bootstrapped and boosted switches against node voltage
 switches:
@@ -25,8 +28,12 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-layout extract:
-	@echo "make $@: the first-integrator layout is not drawn yet (signoff/pending lists it)"; exit 1
+# the first-integrator core, drawn to build/layout/integrator1.gds
+layout:
+	$(PYTHON_EXE) layout/integrator1.py
+
+extract:
+	@echo "make $@: the first-integrator layout lacks its DAC switches and sel inverters (signoff/pending lists it)"; exit 1
 
 model sndr:
 	@echo "make $@: the real-number model is not written yet (signoff/pending lists it)"; exit 1
