@@ -2,11 +2,13 @@ OTA1 loop stability in integrator1, phi2 and phi1, Tian probe
 * AC figures of the first integrator's amplifier in its real feedback network. A Tian probe
 * in each half breaks both the differential and the common-mode loop between the amplifier
 * output (ota_out) and the integrating capacitors' plates (x1), where the CMFB senses.
-* The phases are static levels. phi2 (integrating) loads x1 with integrator2 sampling it,
-* phi1 (holding x1, a design figure) with the quantizer's x1 units.
+* The phases are static levels. In phi2 (integrating) integrator2 samples x1, and in phi1
+* (holding x1, a design figure) the quantizer's summers sample u, x1 and x2. The quantizer
+* cell is wired as in the analog top.
 
 .include ../cells/integrator1.spice
 .include ../cells/integrator2.spice
+.include ../cells/quantizer.spice
 
 .param integrating = 1 ; 1: phi2 high (integrating), 0: phi1 high (holding x1)
 .param inject_current = 0 ; Tian probe: 0 voltage injection, 1 current injection
@@ -33,6 +35,7 @@ vphi2_b phi2_b 0 {(1 - integrating) * vdd}
 vphi2d phi2d 0 {integrating * vdd}
 vphi2d_b phi2d_b 0 {(1 - integrating) * vdd}
 vphi2d_boost phi2d_boost 0 {integrating * boost}
+vstrobe strobe 0 0 ; low in both phases, the comparators in reset
 
 * DAC code: four of eight units selected
 vsel_on sel_on 0 {vdd}
@@ -54,14 +57,10 @@ iprobe_n 0 ota_n dc 0 ac {side_n * inject_current}
 xintegrator2 x1p x1n x2p x2n x2p x2n vcm vcmi
 + phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost iota2 vdd 0 integrator2
 
-* Quantizer stand-in: the cell is not written yet. Its seven summers load x1 with about 1 pF
-* a side in phi1 through a boosted switch, and not at all in phi2.
-xsummer_switch_p x1p phi1d_boost summer_p 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; about 100 ohm
-xsummer_switch_n x1n phi1d_boost summer_n 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xsummer_p summer_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF
-xsummer_n summer_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-cwire_x2p x2p 0 20f ; route to the summers, wire estimate
-cwire_x2n x2n 0 20f
+* quantizer, as in the analog top
+xquantizer up un x1p x1n x2p x2n vcm vrefp vrefn
++ phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost strobe
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 vdd 0 quantizer
 
 * Operating-point fixtures. The summing nodes and the CMFB control nodes only see capacitors
 * and off switches, so their levels are set by charge that the static phases cannot carry.
@@ -80,6 +79,39 @@ ecmfb2_a cmfb2_a 0 x2p 0 0.5
 ecmfb2_b cmfb2_b cmfb2_a x2n 0 0.5
 ecmfb2_c cmfb2_c cmfb2_b iota2 vcm 1
 lcmfb2 cmfb2_c xintegrator2.xota.cmfb 1t
+* The summers' top plates float in phi1. Each is tied to the level it reaches from vdd when
+* the bottom plates leave vcm, counted over the 24 MIM units alone. With u, x1 and x2 at vcm
+* only comparator c's threshold units move it, by (3 - c) (vrefp - vrefn) / 24 on the
+* positive side and the opposite on the negative. In phi2 the level is vdd, as the reset.
+etop_p0 top_level_p0 vdd vrefp vrefn {(1 - integrating) * 3 / 24}
+etop_n0 top_level_n0 vdd vrefp vrefn {(integrating - 1) * 3 / 24}
+ltop_p0 top_level_p0 xquantizer.top_p0 1t
+ltop_n0 top_level_n0 xquantizer.top_n0 1t
+etop_p1 top_level_p1 vdd vrefp vrefn {(1 - integrating) * 2 / 24}
+etop_n1 top_level_n1 vdd vrefp vrefn {(integrating - 1) * 2 / 24}
+ltop_p1 top_level_p1 xquantizer.top_p1 1t
+ltop_n1 top_level_n1 xquantizer.top_n1 1t
+etop_p2 top_level_p2 vdd vrefp vrefn {(1 - integrating) * 1 / 24}
+etop_n2 top_level_n2 vdd vrefp vrefn {(integrating - 1) * 1 / 24}
+ltop_p2 top_level_p2 xquantizer.top_p2 1t
+ltop_n2 top_level_n2 xquantizer.top_n2 1t
+ltop_p3 vdd xquantizer.top_p3 1t
+ltop_n3 vdd xquantizer.top_n3 1t
+etop_p4 top_level_p4 vdd vrefp vrefn {(integrating - 1) * 1 / 24}
+etop_n4 top_level_n4 vdd vrefp vrefn {(1 - integrating) * 1 / 24}
+ltop_p4 top_level_p4 xquantizer.top_p4 1t
+ltop_n4 top_level_n4 xquantizer.top_n4 1t
+etop_p5 top_level_p5 vdd vrefp vrefn {(integrating - 1) * 2 / 24}
+etop_n5 top_level_n5 vdd vrefp vrefn {(1 - integrating) * 2 / 24}
+ltop_p5 top_level_p5 xquantizer.top_p5 1t
+ltop_n5 top_level_n5 xquantizer.top_n5 1t
+etop_p6 top_level_p6 vdd vrefp vrefn {(integrating - 1) * 3 / 24}
+etop_n6 top_level_n6 vdd vrefp vrefn {(1 - integrating) * 3 / 24}
+ltop_p6 top_level_p6 xquantizer.top_p6 1t
+ltop_n6 top_level_n6 xquantizer.top_n6 1t
+* The comparators' SR latches hold a decision through the reset. Without a starting guess the
+* operating point finds their metastable balance, so each starts from the decision of y = 0.
+.nodeset v(therm0)={vdd} v(therm1)={vdd} v(therm2)={vdd} v(therm3)={vdd} v(therm4)=0 v(therm5)=0 v(therm6)=0
 
 .control
 set num_threads=1

@@ -1,10 +1,12 @@
 OTA2 loop stability in integrator2, phi1, Tian probe
 * AC figures of the second integrator's amplifier in its integrating phase (phi1), loaded by
-* the quantizer's x2 units. A Tian probe in each half breaks both the differential and the
-* common-mode loop between the amplifier output (ota_out) and the integrating capacitors'
-* plates (x2), where the CMFB senses. The phases are static levels.
+* the quantizer cell, whose summers sample u, x1 and x2 in phi1. A Tian probe in each half
+* breaks both the differential and the common-mode loop between the amplifier output
+* (ota_out) and the integrating capacitors' plates (x2), where the CMFB senses. The phases
+* are static levels.
 
 .include ../cells/integrator2.spice
+.include ../cells/quantizer.spice
 
 .param inject_current = 0 ; Tian probe: 0 voltage injection, 1 current injection
 .param side_n = -1 ; -1 differential, +1 common-mode injection
@@ -14,8 +16,12 @@ OTA2 loop stability in integrator2, phi1, Tian probe
 vdd vdd 0 {vdd}
 vcm vcm 0 0.9
 ibench vdd ibias 20u ; bench bias current
-vx1p x1p 0 0.9 ; x1 held at vcm, its switches are open in phi1
+vrefp vrefp 0 1.3
+vrefn vrefn 0 0.5
+vx1p x1p 0 0.9 ; x1 held at vcm, where OTA1 holds it in phi1
 vx1n x1n 0 0.9
+vup up 0 0.9 ; u held at vcm, as the input switches drive it in phi1
+vun un 0 0.9
 
 * static phases, phi1 high
 vphi1 phi1 0 {vdd}
@@ -28,6 +34,7 @@ vphi2_b phi2_b 0 {vdd}
 vphi2d phi2d 0 0
 vphi2d_b phi2d_b 0 {vdd}
 vphi2d_boost phi2d_boost 0 0
+vstrobe strobe 0 0 ; the comparators in reset
 
 * The OTA1 reference is unused here and sinks from vdd.
 xbias ibias vcmi vdd iota2 vdd 0 bias
@@ -41,12 +48,10 @@ iprobe_p 0 ota_p dc 0 ac {inject_current}
 vprobe_n ota_n x2n dc 0 ac {side_n * (1 - inject_current)}
 iprobe_n 0 ota_n dc 0 ac {side_n * inject_current}
 
-* Quantizer stand-in: the cell is not written yet. Its seven summers load x2 with about 1 pF
-* a side in phi1 through a boosted switch.
-xsummer_switch_p x2p phi1d_boost summer_p 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; about 100 ohm
-xsummer_switch_n x2n phi1d_boost summer_n 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xsummer_p summer_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF
-xsummer_n summer_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* quantizer, as in the analog top
+xquantizer up un x1p x1n x2p x2n vcm vrefp vrefn
++ phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost strobe
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 vdd 0 quantizer
 
 * Operating-point fixtures. The summing nodes and the CMFB control node only see capacitors
 * and off switches, so their levels are set by charge that the static phases cannot carry.
@@ -59,6 +64,39 @@ ecmfb_a cmfb_a 0 x2p 0 0.5
 ecmfb_b cmfb_b cmfb_a x2n 0 0.5
 ecmfb_c cmfb_c cmfb_b iota2 vcm 1
 lcmfb cmfb_c xintegrator2.xota.cmfb 1t
+* The summers' top plates float in phi1. Each is tied to the level it reaches from vdd when
+* the bottom plates leave vcm, counted over the 24 MIM units alone. With u, x1 and x2 at vcm
+* only comparator c's threshold units move it, by (3 - c) (vrefp - vrefn) / 24 on the
+* positive side and the opposite on the negative.
+etop_p0 top_level_p0 vdd vrefp vrefn {3 / 24}
+etop_n0 top_level_n0 vdd vrefp vrefn {-3 / 24}
+ltop_p0 top_level_p0 xquantizer.top_p0 1t
+ltop_n0 top_level_n0 xquantizer.top_n0 1t
+etop_p1 top_level_p1 vdd vrefp vrefn {2 / 24}
+etop_n1 top_level_n1 vdd vrefp vrefn {-2 / 24}
+ltop_p1 top_level_p1 xquantizer.top_p1 1t
+ltop_n1 top_level_n1 xquantizer.top_n1 1t
+etop_p2 top_level_p2 vdd vrefp vrefn {1 / 24}
+etop_n2 top_level_n2 vdd vrefp vrefn {-1 / 24}
+ltop_p2 top_level_p2 xquantizer.top_p2 1t
+ltop_n2 top_level_n2 xquantizer.top_n2 1t
+ltop_p3 vdd xquantizer.top_p3 1t
+ltop_n3 vdd xquantizer.top_n3 1t
+etop_p4 top_level_p4 vdd vrefp vrefn {-1 / 24}
+etop_n4 top_level_n4 vdd vrefp vrefn {1 / 24}
+ltop_p4 top_level_p4 xquantizer.top_p4 1t
+ltop_n4 top_level_n4 xquantizer.top_n4 1t
+etop_p5 top_level_p5 vdd vrefp vrefn {-2 / 24}
+etop_n5 top_level_n5 vdd vrefp vrefn {2 / 24}
+ltop_p5 top_level_p5 xquantizer.top_p5 1t
+ltop_n5 top_level_n5 xquantizer.top_n5 1t
+etop_p6 top_level_p6 vdd vrefp vrefn {-3 / 24}
+etop_n6 top_level_n6 vdd vrefp vrefn {3 / 24}
+ltop_p6 top_level_p6 xquantizer.top_p6 1t
+ltop_n6 top_level_n6 xquantizer.top_n6 1t
+* The comparators' SR latches hold a decision through the reset. Without a starting guess the
+* operating point finds their metastable balance, so each starts from the decision of y = 0.
+.nodeset v(therm0)={vdd} v(therm1)={vdd} v(therm2)={vdd} v(therm3)={vdd} v(therm4)=0 v(therm5)=0 v(therm6)=0
 
 .control
 set num_threads=1

@@ -4,12 +4,14 @@ First integrator settling with its clocks, comparator, sel drivers and next-stag
 * third and fourth integrations are measured.
 * The same deck then runs again with the clock's low time stretched, so that every phi2
 * lasts long enough for x1 to settle, and vasmod_measure.settling compares the two.
-* One comparator, strobed by the clock generator, sees 1 mV alternating in sign each
-* clock and stands for the quantizer's latch delay. The sel code comes from the bench
-* (the DWA logic's place) 1 ns after the clock falls, through real inverters.
+* The quantizer cell loads u, x1 and x2 as in the analog top. One more comparator, strobed
+* by the clock generator with the quantizer's seven, sees 1 mV alternating in sign each clock
+* and stands for the latch delay. The sel code comes from the bench (the DWA logic's place)
+* 1 ns after the clock falls, through real inverters.
 
 .include ../cells/integrator1.spice
 .include ../cells/integrator2.spice
+.include ../cells/quantizer.spice
 
 .param tclk = 2n ; first rising edge of the bench clock
 .param tlow = 25n ; clock low time, stretched to 75 ns in the second run
@@ -49,22 +51,10 @@ xint vinp vinn up un x1p x1n x1p x1n vcm vcmi vrefp vrefn
 xint2 x1p x1n x2p x2n x2p x2n vcm vcmi
 + phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost iota2 vdd 0 integrator2
 
-* Quantizer stand-in until its cell exists: the seven summers load u always, and x1
-* and x2 in phi1d, with about 1 pF a side. Their bottom plates return to vcm in phi2d.
-xsummer_u_p up 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF
-xsummer_u_n un 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF
-xsummer_x1_switch_p x1p phi1d_boost summer_x1_p 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; about 100 ohm
-xsummer_x1_switch_n x1n phi1d_boost summer_x1_n 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; about 100 ohm
-xsummer_x1_reset_p summer_x1_p phi2d_boost vcm 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; about 100 ohm
-xsummer_x1_reset_n summer_x1_n phi2d_boost vcm 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; about 100 ohm
-xsummer_x1_p summer_x1_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF
-xsummer_x1_n summer_x1_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF
-xsummer_x2_switch_p x2p phi1d_boost summer_x2_p 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; about 100 ohm
-xsummer_x2_switch_n x2n phi1d_boost summer_x2_n 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; about 100 ohm
-xsummer_x2_reset_p summer_x2_p phi2d_boost vcm 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; about 100 ohm
-xsummer_x2_reset_n summer_x2_n phi2d_boost vcm 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; about 100 ohm
-xsummer_x2_p summer_x2_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF
-xsummer_x2_n summer_x2_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF
+* quantizer, as in the analog top
+xquantizer up un x1p x1n x2p x2n vcm vrefp vrefn
++ phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost strobe
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 vdd 0 quantizer
 
 * comparator, alternating 1 mV
 vcomparator_p comparator_p 0 pwl(0 {comparator_cm + overdrive}
