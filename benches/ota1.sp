@@ -11,7 +11,7 @@ OTA1 loop stability in integrator1, phi2 and phi1, Tian probe
 .param integrating = 1 ; 1: phi2 high (integrating), 0: phi1 high (holding x1)
 .param inject_current = 0 ; Tian probe: 0 voltage injection, 1 current injection
 .param side_n = -1 ; -1 differential, +1 common-mode injection
-.param boost = {0.9 + vdd} ; boosted phase level, vcm + vdd
+.param boost = {0.94 * (0.9 + vdd)} ; boosted phase level, r (vcm + vdd) with the booster's r of 0.94
 
 * bench supplies and references
 vdd vdd 0 {vdd}

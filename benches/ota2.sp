@@ -8,7 +8,7 @@ OTA2 loop stability in integrator2, phi1, Tian probe
 
 .param inject_current = 0 ; Tian probe: 0 voltage injection, 1 current injection
 .param side_n = -1 ; -1 differential, +1 common-mode injection
-.param boost = {0.9 + vdd} ; boosted phase level, vcm + vdd
+.param boost = {0.94 * (0.9 + vdd)} ; boosted phase level, r (vcm + vdd) with the booster's r of 0.94
 
 * bench supplies and references
 vdd vdd 0 {vdd}

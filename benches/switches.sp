@@ -2,7 +2,8 @@ Switch on-resistance against node voltage
 * The bootstrapped input switch and a boosted NMOS switch at 0.4 to 1.4 V, one level
 * a clock. Each switch passes its node to a source held 10 mV lower, so the
 * current gives the on-resistance. The clock generator makes the bootstrap switch's
-* phases and the boosted gate, with the contract's loads on every phase.
+* phases and the boosted gate, with the contract's loads on the plain phases and the
+* counted gate loads on the boosted ones.
 
 .param step=0.01
 * 10 mV across the switch under test, as vnode less vheld
@@ -26,9 +27,11 @@ cphi2 phi2 0 0.3p
 cphi2_b phi2_b 0 0.3p
 cphi2d phi2d 0 0.4p
 cphi2d_b phi2d_b 0 0.4p
-cboost1 phi1d_boost 0 0.5p
-cboost2 phi2d_boost 0 0.5p
-* 60 switch gates each
+cboost1 phi1d_boost 0 40f
+cboost2 phi2d_boost 0 41f
+* Gate load of the top, counted from the netlists at about 1.05 fF per um of 0.15 um NMOS
+* (charge from 0 to 2.6 V with the channel at vcm, tt). phi1d_boost: 42 um, less the
+* 4 um switch below. phi2d_boost: 39 um. The quantizer's u samplers are not on it.
 cstrobe strobe 0 0.14p
 * seven comparator clocks
 

@@ -19,6 +19,32 @@ XMcharge vdd gate boot_top boot_top sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 XMbottom_low boot_bottom phi_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2 um: sinks the precharge current
+XMbottom_hold boot_bottom hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+* Holds the bottom plate at vss for five gate delays after phi rises, while the top
+* plate shares its charge with the gate. Left floating then, the bottom plate followed
+* the top plate down to -0.4 V and overstressed XMtop_start and XMtop_off.
+XMhold1_n hold1 phi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold is phi delayed and inverted, minimum inverters
+XMhold1_p hold1 phi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhold2_n hold2 hold1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhold2_p hold2 hold1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhold3_n hold3 hold2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhold3_p hold3 hold2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhold4_n hold4 hold3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhold4_p hold4 hold3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhold5_n hold hold4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhold5_p hold hold4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bootstrap while phi is high
 XMtop boot_top top_gate gate boot_top sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2
@@ -43,9 +69,11 @@ XMtop_off top_gate phi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 XMcascode gate vdd off_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
 * 4 um: keeps off_mid below vdd
-XMoff off_mid phi_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
+XMoff off_mid hold1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
-* 4 um: overpowers XMtop while the boot capacitor discharges
+* Turns on one gate delay after phi falls, so the bottom plate has fallen and XMtop is off
+* first. Driven from phi_b, it dragged the top plate down through XMtop, and the bottom
+* plate with it to -0.16 V.
 
 cwire_gate gate vss 5f
 * wire estimate
@@ -55,5 +83,11 @@ cwire_bottom boot_bottom vss 4f
 * wire estimate
 cwire_top_gate top_gate vss 2f
 * wire estimate
+cwire_hold1 hold1 vss 3f
+cwire_hold2 hold2 vss 3f
+cwire_hold3 hold3 vss 3f
+cwire_hold4 hold4 vss 3f
+cwire_hold hold vss 3f
+* wire estimates; with 1 fF the chain's nodes overshot the rails by 0.15 V
 
 .ends bootstrap_switch

@@ -1,6 +1,6 @@
 * Non-overlapping clock generator. Every edge is a tap of one inverter delay line
 * clocked by clk, so the gaps scale with the corner as the delays do.
-* Stage delay tau is about 0.22 ns at typical, 0.66 to 1.5 times that over the corners.
+* Stage delay tau is about 0.22 ns at typical, 0.62 to 1.7 times that over the corners.
 * With clk rising at 0 and falling at 25 ns:
 *   phi1   rises at 16 tau, falls at clk fall
 *   phi1d  rises at 18 tau, falls at clk fall + 2 tau
@@ -8,8 +8,9 @@
 *   phi2d  rises at clk fall + 23 tau, falls at 15 tau
 *   strobe rises at clk fall + tau, falls at clk fall + 20 tau
 * Each phase is the NAND of two taps followed by the same driver, so the
-* NAND and driver delays cancel out of the gaps. The boosted phases rise 0.6 to
-* 1.7 ns after phi1d and phi2d and fall within 0.15 ns of them.
+* NAND and driver delays cancel out of the gaps. The boosted phases cross vdd/2
+* 0.3 to 0.6 ns after phi1d and phi2d and reach their level within 3 ns.
+* phi2d_boost falls within 0.15 ns of phi2d, phi1d_boost 0.4 to 0.7 ns after phi1d.
 
 .subckt clockgen clk vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
 + phi1d_boost phi2d_boost strobe vdd vss
@@ -67,15 +68,20 @@ Xdrive_phi2 phi2_n phi2 phi2_b vdd vss clockgen_driver
 Xdrive_phi2d phi2d_n phi2d phi2d_b vdd vss clockgen_driver
 Xdrive_strobe strobe_n strobe vdd vss clockgen_strobe_driver
 
-* clock boosters, decoded 2 tau early on the falling edge since they
-* take 2 tau more than the drivers
-Xnand_boost1 ck s18 boost1_n vdd vss clockgen_nand
+* clock boosters, decoded early on the falling edge since they take about
+* 2 tau more than the drivers to fall: phi2d_boost 2 tau early, and phi1d_boost
+* from ck delayed by one stage and an inverter, since phi1d falls only 2 tau
+* after ck
+Xck_late s1 ck_late vdd vss clockgen_gate_inverter
+Xnand_boost1 ck_late s18 boost1_n vdd vss clockgen_nand
 Xnand_boost2 s23 s13 boost2_n vdd vss clockgen_nand
 Xboost_phi1d boost1_n phi1d_boost vcm vdd vss clockgen_booster
 Xboost_phi2d boost2_n phi2d_boost vcm vdd vss clockgen_booster
 
 cwire_ck ck vss 10f
 * wire estimate
+cdamp_s1 s1 vss 3f
+* ck's fast edges reach s1 through the first stage's gate, 0.1 V beyond the rails without it
 cwire_clk_b clk_b vss 2f
 * wire estimate
 cwire_phi1_n phi1_n vss 5f
@@ -96,16 +102,28 @@ cwire_strobe_n strobe_n vss 3f
 .ends clockgen
 
 
-* Delay stage, about 0.22 ns at typical
+* Delay stage, about 0.22 ns at typical. The input devices are short, and the delay comes
+* from long devices in series whose gates sit at the rails. A long-channel inverter had
+* so much gate-to-drain capacitance that each stage's edge pushed the previous node 0.14
+* to 0.19 V beyond the rails.
 .subckt clockgen_stage a y vdd vss
-XMn y a vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1
+XMn y a n_source vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, little charge back onto a
+XMn_starve n_source vdd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long channel: slow stage at low current
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1
+XMp y a p_source vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * twice the NMOS for equal edges
-cwire_y y vss 2f
-* wire estimate
+XMp_starve p_source vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* long channel, as XMn_starve
+cwire_y y vss 4.5f
+* wire estimate and delay trim
+cwire_n_source n_source vss 1f
+cwire_p_source p_source vss 1f
+* junctions and wire; without them the input's edge lifted p_source 0.1 V above vdd
 .ends clockgen_stage
 
 
@@ -165,10 +183,11 @@ cwire_p2 p2 vss 5f
 * wire estimate
 cwire_q2 q2 vss 5f
 * wire estimate
-cwire_phase phase vss 20f
-* wire estimate, local trunk
-cwire_phase_b phase_b vss 20f
-* wire estimate, local trunk
+cwire_phase phase vss 40f
+* wire estimate, trunk across the integrators and the quantizer. With 20 fF and
+* few gates on it, the last stage's input edge pushed phi2d 0.1 V above vdd.
+cwire_phase_b phase_b vss 40f
+* as cwire_phase
 .ends clockgen_driver
 
 
@@ -201,105 +220,129 @@ cwire_strobe strobe vss 15f
 .ends clockgen_strobe_driver
 
 
-* Clock booster: out swings from 0 to about vcm + vdd with the timing of the
-* active-low input n. The boost capacitor's top plate is charged to vdd while out is
-* low. When the phase starts, XMpass joins the top plate to out, and two stages later
-* the bottom plate rises by vdd. out settles near 2 vdd Cboost / (Cboost + load), a
-* little higher for the charge XMcharge adds before the bottom plate rises. With
-* Cboost 3.5 times the 0.5 pF load, out lies 0.04 to 0.11 V above vcm + vdd from
-* 1.62 to 1.98 V, since the high MIM corner goes with the low supply. The level is
-* set by the capacitor ratio, so a load far from 0.5 pF moves it.
+* Clock booster, bootstrapped from vcm. While the phase is low, the boost capacitor
+* charges to vdd with its bottom plate at vss and out at vss. When the phase starts,
+* XMpass joins the top plate to out while XMbottom_low still holds the bottom plate, so
+* out first takes r vdd, and a few gate delays later the bottom plate rises to vcm. out
+* settles at r (vcm + vdd), r = Cboost / (Cboost + load + top-plate parasitics).
+* At the end of the phase XMpass and the bottom plate's path to vcm open first, then the
+* bottom plate falls, and only then is out pulled down. So vcm never sees a path to vss,
+* and no gate sees more than vdd across it.
+* Edges after n, in inverter delays:
+*   rising:  down off 2, pass on 5, bottom_low off 14, lift on 17
+*   falling: pass and lift off 1, bottom_low on 6, down on 10
 .subckt clockgen_booster n out vcm vdd vss
-XMp_n p n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* input inverter, small
-XMp_p p n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* twice the NMOS
-Xdelay1 p pd1 vdd vss clockgen_stage
-* two stages: XMpass turns on before the bottom plate rises
-Xdelay2 pd1 pd2 vdd vss clockgen_stage
-XMb1_n b1 pd2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* taper of about 4 into the bottom-plate driver
-XMb1_p b1 pd2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* twice the NMOS
-XMb_n bottom b1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
+Xa1 n a1 vdd vss clockgen_gate_inverter
+* a1 is the phase, a2 to a16 its delayed copies
+Xa2 a1 a2 vdd vss clockgen_gate_inverter
+Xa3 a2 a3 vdd vss clockgen_gate_inverter
+Xa4 a3 a4 vdd vss clockgen_gate_inverter
+Xa5 a4 a5 vdd vss clockgen_gate_inverter
+Xa6 a5 a6 vdd vss clockgen_gate_inverter
+Xa7 a6 a7 vdd vss clockgen_gate_inverter
+Xa8 a7 a8 vdd vss clockgen_gate_inverter
+Xa9 a8 a9 vdd vss clockgen_gate_inverter
+Xa10 a9 a10 vdd vss clockgen_gate_inverter
+Xa11 a10 a11 vdd vss clockgen_gate_inverter
+Xa12 a11 a12 vdd vss clockgen_gate_inverter
+Xa13 a12 a13 vdd vss clockgen_gate_inverter
+Xa14 a13 a14 vdd vss clockgen_gate_inverter
+Xa15 a14 a15 vdd vss clockgen_gate_inverter
+Xa16 a15 a16 vdd vss clockgen_gate_inverter
+
+* out pull-down: down = NOR(a1, a9)
+Xdown a1 a9 down vdd vss clockgen_booster_nor
+XMcascode out vdd down_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
-* about 0.4 pF through the boost capacitor in about 0.5 ns, slow enough for out to follow
-XMb_p bottom b1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
-* twice the NMOS
+* cascode, since out reaches r (vcm + vdd)
+XMdown down_mid down vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+* the load in about 0.1 ns with the cascode
 
-XCboost top bottom sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1
-* 1.9 pF: over three times the load and top-plate parasitics
-
-* top plate recharge to vdd while the phase is low
-XMcharge vdd charge_gate top top sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2 um: tops up the capacitor well within the other phase
-* Its gate follows the top plate while the phase is high. Gated by out, it would
-* return charge to vdd whenever out lags the top plate on the rising edge.
-XMcharge_up top top_gate charge_gate top sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* small: only the gate of XMcharge
-XMcharge_cascode charge_gate vdd charge_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* keeps charge_mid below vdd
-XMcharge_down charge_mid down vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* small: only the gate of XMcharge, and only once the bottom plate has fallen
-
-* top plate to out
-XMpass top top_gate out top sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
-* 16 um: 0.5 pF in about 0.3 ns
-XMgate_up top_gate p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
+* top plate to out: pass = NOR(n, a4)
+Xpass n a4 pass vdd vss clockgen_booster_nor
+XMpass top top_gate out top sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+* 4 um: shares the charge with the load in about 0.2 ns
+XMgate_up top_gate pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds XMpass off while the phase is low
-XMgate_start top_gate n vcm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XMgate_start top_gate pass bottom vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* joins the pass gate to the bottom plate, which it follows up to vcm, or to vdd less a
+* threshold
+
+XCboost top bottom sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1
+* 1.6 pF, about 17 times the real load: 42 um of switch gates on phi1d_boost and
+* 39 um on phi2d_boost at about 1.05 fF/um, this cell's out node and top-plate
+* parasitics, about 95 fF in all. r is then about 0.94, inside the window of 0.92
+* (1.1 V switched at ss, 1.62 V, -40 C) to 0.96 (0.7 V at ff, 1.98 V).
+
+* top plate recharge to vdd while the phase is low
+XMcharge vdd a1 charge top sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Off for the whole phase, so that the level does not depend on how long out takes to
+* share the charge.
+XMcharge_out charge out top top sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+* gated by out, off while the top plate is above vdd
+
+* bottom plate to vss: bottom_low = NAND(a5, a13)
+Xbottom_low a5 a13 bottom_low vdd vss clockgen_nand
+XMbottom_low bottom bottom_low vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74
+* 16 um: the bottom plate carries the load's charge when XMpass turns on, and 2 um let
+* it fall to -0.6 V
+
+* bottom plate to vcm: lift = NOR(n, a16)
+Xlift n a16 lift vdd vss clockgen_booster_nor
+Xlift_b lift lift_b vdd vss clockgen_gate_inverter
+XMbottom_start vcm lift bottom vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS from a gate at vss: turns XMpass on before the top plate rises even at 1.62 V
-XMgate_down top_gate top vcm vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* gated by the top plate: holds the gate at vcm, weak against XMgate_up at vdd
-
-* pull-down, cascoded because out reaches vcm + vdd
-XMcascode out vdd down_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
+* 2 um: lifts the bottom plate in about 0.4 ns, up to vdd less a threshold
+XMbottom_in bottom lift_b vcm vcm sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
-* keeps down_mid below vdd
-XMdown down_mid down vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
-* 0.5 pF in about 0.3 ns with the cascode
-* down = NOR(p, bottom): releases at once, engages after the bottom plate falls
-XMdown_na down p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* parallel pair, small
-XMdown_nb down bottom vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* as XMdown_na
-XMdown_pa down_pm p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2
-+ ad=0.58 as=1.16 pd=4.58 ps=9.16
-* series pair, drives the pull-down gate
-XMdown_pb down bottom down_pm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2
-+ ad=0.58 as=1.16 pd=4.58 ps=9.16
-* as XMdown_pa
+* Finishes the lift to vcm, where XMbottom_start stops near 0.6 V at ss, 1.62 V, -40 C.
+* Its well sits at vcm, so it needs no boosted gate; 2 um took over 3 ns there.
 
-cwire_p p vss 3f
-* wire estimate
-cwire_b1 b1 vss 3f
-* wire estimate
-cwire_bottom bottom vss 10f
-* wire estimate
 cwire_top top vss 10f
 * wire estimate
+cwire_bottom bottom vss 30f
+* bottom-plate parasitic and wire estimate
 cwire_top_gate top_gate vss 3f
-* wire estimate
-cwire_charge_gate charge_gate vss 2f
 * wire estimate
 cwire_out out vss 20f
 * wire estimate, local trunk
-cwire_down down vss 3f
-* wire estimate
 .ends clockgen_booster
+
+
+* Small inverter for the booster's sequencing
+.subckt clockgen_gate_inverter a y vdd vss
+XMn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* twice the NMOS
+cwire_y y vss 3f
+* wire estimate; with 1 fF the output overshot the rails by 0.15 V
+.ends clockgen_gate_inverter
+
+
+* Two-input NOR for the booster's sequencing
+.subckt clockgen_booster_nor a b y vdd vss
+XMna y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* parallel pair, small so that the inputs' inverters see little Miller charge
+XMnb y b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* as XMna
+XMpa mid a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* series pair, four times the NMOS
+XMpb y b mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as XMpa
+cwire_y y vss 2f
+* wire estimate
+.ends clockgen_booster_nor

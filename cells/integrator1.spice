@@ -1,15 +1,17 @@
 * First integrator: input sampling, DAC and OTA1 with its CMFB
 
 * DAC unit. A reference inverter picks vrefp (select_b low) or vrefn while the plate is at
-* vcm, and the series switch joins them in phi2d. sel moves only while phi2d is low,
-* so the inverter's own edges never reach the plate.
-.subckt dac_unit inner select_b phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss
+* vcm, and a transmission gate joins them while connect is high. sel moves only while
+* phi2d is low, so the inverter's own edges never reach the plate.
+.subckt dac_unit inner select_b connect connect_b phi1d_boost vcm vrefp vrefn vdd vss
 xcap inner outer sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
 * unit Cu = 80 fF, sets U = 0.8 V Cu / Ci1
 xreset outer phi1d_boost vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * boosted gate, 80 fF settles in well under 1 ns
-xconnect outer phi2d_boost reference vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* boosted gate, about 300 ohm from 0.5 to 1.3 V, in series with the inverter in the loop
+xconnect_n outer connect reference vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* passes vrefn, about 1.3 kohm at 1.62 V, below the inverter's NMOS
+xconnect_p outer connect_b reference vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* passes vrefp, about 1.8 kohm at 1.62 V, below the inverter's PMOS
 xrefp reference select_b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * low threshold because vrefp leaves only 1.3 V of gate drive at 1.62 V and -40 C
 xrefn reference select_b vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -19,6 +21,46 @@ cwire_outer outer vss 8f
 * bottom-plate parasitic and wire estimate
 cwire_reference reference vss 2f
 .ends dac_unit
+
+* DAC connect gating. connect rises with the boosted phi2d, which resets up, so that the
+* DAC's charge and Cs1's reach the summing node together, and falls with phi2d. The
+* boosted phase is sensed through an NMOS whose gate is at vdd, so the logic never sees
+* the boosted level. That NMOS passes only vdd less a threshold, so a skewed inverter
+* reads the sensed node and a keeper restores it to vdd. With a plain NMOS the sensed
+* node stopped at 0.8 V at ss, 1.62 V, -40 C, and connect never rose.
+.subckt dac_connect phi2d phi2d_boost connect connect_b vdd vss
+xsense phi2d_boost vdd sensed vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low threshold: about 1.1 V at 1.62 V, and beats the keeper
+xread_n sensed_b sensed vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low threshold and strong: the inverter trips near 0.5 V
+xread_p sensed_b sensed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak, long channel
+xkeeper sensed sensed_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak, long channel: restores the sensed node to vdd, and loses to xsense
+xnand_na early_b phi2d nand_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* series pair
+xnand_nb nand_mid sensed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* as xnand_na
+xnand_pa early_b phi2d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* parallel pair
+xnand_pb early_b sensed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* as xnand_pa
+xdrive_n connect early_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 18 NMOS gates and the next inverter, about 70 fF
+xdrive_p connect early_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* twice the NMOS
+xdrive_b_n connect_b connect vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 18 low-threshold PMOS gates, about 250 fF
+xdrive_b_p connect_b connect vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* twice the NMOS
+cwire_sensed sensed vss 1f
+cwire_sensed_b sensed_b vss 5f
+* wire estimate; with 2 fF the sensed edge pushed it 0.1 V below vss
+cwire_early_b early_b vss 2f
+cwire_connect connect vss 20f
+cwire_connect_b connect_b vss 20f
+* route across the DAC, estimate
+.ends dac_connect
 
 * Minimum inverter for the sel path
 .subckt sel_inverter in out vdd vss
@@ -100,27 +142,29 @@ xsel_a5 sel_b5 sel_a5 vdd vss sel_inverter
 xsel_a6 sel_b6 sel_a6 vdd vss sel_inverter
 xsel_a7 sel_b7 sel_a7 vdd vss sel_inverter
 
+xconnect phi2d phi2d_boost connect connect_b vdd vss dac_connect
+
 * DAC, positive side: a selected unit takes vrefp
-xdac_p0 sample_p sel_b0 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p1 sample_p sel_b1 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p2 sample_p sel_b2 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p3 sample_p sel_b3 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p4 sample_p sel_b4 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p5 sample_p sel_b5 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p6 sample_p sel_b6 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p7 sample_p sel_b7 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_p8 sample_p vss phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p0 sample_p sel_b0 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p1 sample_p sel_b1 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p2 sample_p sel_b2 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p3 sample_p sel_b3 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p4 sample_p sel_b4 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p5 sample_p sel_b5 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p6 sample_p sel_b6 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p7 sample_p sel_b7 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_p8 sample_p vss connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
 
 * DAC, negative side: a selected unit takes vrefn
-xdac_n0 sample_n sel_a0 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n1 sample_n sel_a1 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n2 sample_n sel_a2 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n3 sample_n sel_a3 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n4 sample_n sel_a4 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n5 sample_n sel_a5 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n6 sample_n sel_a6 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n7 sample_n sel_a7 phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
-xdac_n8 sample_n vdd phi2d_boost phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n0 sample_n sel_a0 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n1 sample_n sel_a1 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n2 sample_n sel_a2 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n3 sample_n sel_a3 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n4 sample_n sel_a4 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n5 sample_n sel_a5 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n6 sample_n sel_a6 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n7 sample_n sel_a7 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
+xdac_n8 sample_n vdd connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
 * The fixed unit takes the same sense as a selected one, so k selected units give 2k - 7 units of U.
 
 cwire_up up vss 30f

@@ -32,7 +32,7 @@ def pulses(time, intervals):
 
 
 def synthetic(low_ns, taus_ns, clocks=4, tail_ns=13, swap=False, overlap=False, q_moves=True,
-              up_first=True, same_way=False, drift=0.0):
+              up_first=True, same_way=False, drift=0.0, kick=None):
     """One run of the deck's four clocks: phases, comparator, sel path and x1.
 
     taus_ns: x1's time constant in each integration."""
@@ -77,6 +77,10 @@ def synthetic(low_ns, taus_ns, clocks=4, tail_ns=13, swap=False, overlap=False, 
         x1[inside] = targets[n] + (value - targets[n]) * np.exp(-(time[inside] - start) / (taus_ns[n] * ns))
         value = targets[n] + (value - targets[n]) * np.exp(-(end - start) / (taus_ns[n] * ns))
         x1[time >= end] = value
+    if kick is not None:  # (integration, volts): x1 jumps by that much 1 ns into its phi2
+        index, volts = kick
+        start = phi2_start[index] + 1 * ns
+        x1 += volts * np.clip(1 - np.abs(time - start) / (0.5 * ns), 0, None)
     vectors["x1p"] = 0.9 + x1 / 2
     vectors["x1n"] = 0.9 - x1 / 2
     vectors["vdd"] = np.full_like(time, VDD)
@@ -109,6 +113,22 @@ def test_known_exponential_and_phases(tmp_path):
     assert result["g2_ns"] == pytest.approx(G2, abs=0.02)
     assert result["step_up_mv"] == pytest.approx(1e3 * STEP, rel=0.01)
     assert result["step_down_mv"] == pytest.approx(-1e3 * STEP, rel=0.01)
+
+
+def test_x1_peak(tmp_path):
+    assert figures(tmp_path)["x1_peak_mv"] == pytest.approx(1e3 * STEP / 2, rel=0.01)
+
+
+@pytest.mark.parametrize("index, counted", [(2, True), (3, True), (1, False)])
+def test_x1_peak_sees_a_kick_in_a_measured_integration(tmp_path, index, counted):
+    # x1 leaves -STEP / 2 in integration 2 and +STEP / 2 in integration 3, with a 4 ns time
+    # constant; the kick lands 1 ns into phi2, away from where x1 is going.
+    start = -STEP / 2 if index == 2 else STEP / 2
+    kick = -0.5 if index == 2 else 0.5
+    at_kick = -start + 2 * start * np.exp(-1 / 4)
+    result = figures(tmp_path, kick=(index, kick))
+    expected = abs(at_kick + kick) if counted else STEP / 2
+    assert result["x1_peak_mv"] == pytest.approx(1e3 * expected, rel=0.02)
 
 
 def test_window(tmp_path):

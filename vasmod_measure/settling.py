@@ -4,7 +4,8 @@ Reads the two rawfiles that benches/settling.sp writes into $SIGNOFF_DIR: the cl
 run and the same four clocks with stretched low times, whose phi2 lasts until x1 has
 settled. The error of an integration is x1 20 ns after phi2 rises in the clocked run,
 less the value x1 settles to in the stretched run, over the step that the stretched run
-takes. The two measured integrations step x1 up and down by about 457 mV.
+takes. The two measured integrations step x1 up and down by about 457 mV, and x1's
+largest excursion in them is printed beside the steps.
 """
 
 import os
@@ -152,6 +153,21 @@ def settling_error(clocked, stretched, indices=STEPS):
     return max(errors), steps
 
 
+def x1_peak(clocked, indices=STEPS):
+    """Largest |x1| from the rise of phi2 to the next rise of phi1 in the measured integrations, in V.
+
+    x1 steps between about -1 and +1 step there, so a peak well past the larger step end
+    means that the DAC's and Cs1's charge reached the summing node at different times."""
+    peak = 0.0
+    for index in indices:
+        _, _, rise, _, next_rise = clocked.phase(index)
+        inside = (clocked.time >= rise) & (clocked.time <= next_rise)
+        if not inside.any():
+            raise MeasurementError(f"no timepoint in integration {index}")
+        peak = max(peak, float(np.max(np.abs(clocked.x1[inside]))))
+    return peak
+
+
 def offset_and_gain(stretched):
     """First integrator's input-referred offset in V and its charge-transfer gain, from the settled x1
     after the second to fourth integrations of the stretched run.
@@ -226,6 +242,7 @@ def measure(clocked, stretched, sample=False):
         figures["dac_driver_ns"] = dac * 1e9
         figures["window_margin_ns"] = min(margins) * 1e9
     figures["step_down_mv"], figures["step_up_mv"] = (step * 1e3 for step in sorted(steps))
+    figures["x1_peak_mv"] = x1_peak(clocked) * 1e3
     offset, gain = offset_and_gain(stretched)
     figures["offset_mv"], figures["integrator_gain"] = offset * 1e3, gain
     return figures
