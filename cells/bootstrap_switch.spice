@@ -19,8 +19,8 @@ XMcharge vdd gate boot_top boot_top sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 XMbottom_low boot_bottom phi_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2 um: sinks the precharge current
-XMbottom_hold boot_bottom hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
-+ ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMbottom_hold boot_bottom hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
 * Holds the bottom plate at vss for five gate delays after phi rises, while the top
 * plate shares its charge with the gate. Left floating then, the bottom plate followed
 * the top plate down to -0.4 V and overstressed XMtop_start and XMtop_off.

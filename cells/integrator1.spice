@@ -54,8 +54,8 @@ xdrive_b_n connect_b connect vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 
 xdrive_b_p connect_b connect vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * twice the NMOS
 cwire_sensed sensed vss 1f
-cwire_sensed_b sensed_b vss 5f
-* wire estimate; with 2 fF the sensed edge pushed it 0.1 V below vss
+cwire_sensed_b sensed_b vss 10f
+* wire estimate and load; with 2 fF the sensed edge pushed it 0.1 V below vss
 cwire_early_b early_b vss 2f
 cwire_connect connect vss 20f
 cwire_connect_b connect_b vss 20f
