@@ -9,8 +9,8 @@
 *   strobe rises at clk fall + tau, falls at clk fall + 20 tau
 * Each phase is the NAND of two taps followed by the same driver, so the
 * NAND and driver delays cancel out of the gaps. The boosted phases cross vdd/2
-* 0.3 to 0.6 ns after phi1d and phi2d and reach their level within 3 ns.
-* phi2d_boost falls within 0.15 ns of phi2d, phi1d_boost 0.4 to 0.7 ns after phi1d.
+* 0.25 to 0.55 ns after phi1d and phi2d and reach their level within 3 ns.
+* phi2d_boost falls within 0.15 ns of phi2d, phi1d_boost 0.3 to 0.7 ns after phi1d.
 
 .subckt clockgen clk vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
 + phi1d_boost phi2d_boost strobe vdd vss
