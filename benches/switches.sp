@@ -28,10 +28,10 @@ cphi2_b phi2_b 0 0.3p
 cphi2d phi2d 0 0.4p
 cphi2d_b phi2d_b 0 0.4p
 cboost1 phi1d_boost 0 40f
-cboost2 phi2d_boost 0 41f
+cboost2 phi2d_boost 0 42f
 * Gate load of the top, counted from the netlists at about 1.05 fF per um of 0.15 um NMOS
 * (charge from 0 to 2.6 V with the channel at vcm, tt). phi1d_boost: 42 um, less the
-* 4 um switch below. phi2d_boost: 39 um. The quantizer's u samplers are not on it.
+* 4 um switch below. phi2d_boost: 40 um. The quantizer's u samplers are not on it.
 cstrobe strobe 0 0.14p
 * seven comparator clocks
 
