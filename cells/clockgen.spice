@@ -274,7 +274,7 @@ XMgate_start top_gate pass bottom vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 
 XCboost top bottom sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1
 * 1.6 pF, about 17 times the real load: 42 um of switch gates on phi1d_boost and
-* 39 um on phi2d_boost at about 1.05 fF/um, this cell's out node and top-plate
+* 40 um on phi2d_boost at about 1.05 fF/um, this cell's out node and top-plate
 * parasitics, about 95 fF in all. r is then about 0.94, inside the window of 0.92
 * (1.1 V switched at ss, 1.62 V, -40 C) to 0.96 (0.7 V at ff, 1.98 V).
 
