@@ -10,7 +10,7 @@
 * Each phase is the NAND of two taps followed by the same driver, so the
 * NAND and driver delays cancel out of the gaps. The boosted phases cross vdd/2
 * 0.25 to 0.55 ns after phi1d and phi2d and reach their level within 3 ns.
-* phi2d_boost falls within 0.15 ns of phi2d, phi1d_boost 0.3 to 0.7 ns after phi1d.
+* phi2d_boost falls within 0.15 ns after phi2d, phi1d_boost within 0.15 ns of phi1d.
 
 .subckt clockgen clk vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
 + phi1d_boost phi2d_boost strobe vdd vss
@@ -70,9 +70,11 @@ Xdrive_strobe strobe_n strobe vdd vss clockgen_strobe_driver
 
 * clock boosters, decoded early on the falling edge since they take about
 * 2 tau more than the drivers to fall: phi2d_boost 2 tau early, and phi1d_boost
-* from ck delayed by one stage and an inverter, since phi1d falls only 2 tau
-* after ck
-Xck_late s1 ck_late vdd vss clockgen_gate_inverter
+* from ck delayed by two inverters. Decoded from ck itself, phi1d_boost left its
+* level 0.5 ns before phi1d fell at ss; decoded a stage later, it fell 0.3 to 0.7 ns
+* after phi1d and the quantizer's outer trips moved out by up to 52 mV at tt.
+Xck_late1 ck ck_late1 vdd vss clockgen_gate_inverter
+Xck_late2 ck_late1 ck_late vdd vss clockgen_gate_inverter
 Xnand_boost1 ck_late s18 boost1_n vdd vss clockgen_nand
 Xnand_boost2 s23 s13 boost2_n vdd vss clockgen_nand
 Xboost_phi1d boost1_n phi1d_boost vcm vdd vss clockgen_booster
