@@ -14,84 +14,96 @@ cwire_x1n x1n vss 15f ; wire estimate
 cwire_x2p x2p vss 15f ; wire estimate
 cwire_x2n x2n vss 15f ; wire estimate
 
+* The u samplers have a bootstrapped gate a side. It falls with phi1d, after Cs1 has
+* sampled, and the comparators decide only once both gates are down, so that no
+* bottom-plate switch lets go while they integrate.
+xbootstrap_p up gate_up phi1d phi1d_b gate_low_p vdd vss quantizer_bootstrap
+xbootstrap_n un gate_un phi1d phi1d_b gate_low_n vdd vss quantizer_bootstrap
+xstrobe strobe gate_low_p gate_low_n decide vdd vss quantizer_strobe
+
 * Each network holds 3 threshold units per side. For comparator c, j = c - 3 of them
 * swing between the references (vrefp to vrefn on the positive side for j > 0, the
 * opposite on the negative side) and the other 3 - |j| sit at vss, so every network
 * has the same total capacitance and the same attenuation.
-* Each switched node is an inverter from vrefp to vrefn on phi2d, so that it is driven
-* through the decision. Released at phi1d's fall, the switches' charge landed on the
-* comparator inputs while they integrated and moved the outer trips by several mV.
+* Each switched node is an inverter from vrefp to vrefn, so that it is driven through
+* the decision. Released at phi1d's fall, the switches' charge landed on the comparator
+* inputs while they integrated and moved the outer trips by several mV.
+* The threshold nodes take their trial levels only once every bottom plate is driven in
+* phi1, and return in phi2 while the top plates are reset. Switched at phi2d's fall, when
+* the bottom plates float, they lifted one top plate of an outer network 0.36 V over vdd,
+* where it leaked, and the outer trips moved inward by 32 mV at ss_hot.
+xtrial phi1d_boost phi2d trial trial_b vdd vss quantizer_trial
 
 * comparator 0, trip at y = -6U
 xsummer0 up un x1p x1n x2p x2n vcm threshold_p0 threshold_p0 threshold_p0 threshold_n0 threshold_n0 threshold_n0
-+ top_p0 top_n0 phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
-xrefp_p0 threshold_p0 phi2d vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
-xrefn_p0 threshold_p0 phi2d vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xrefp_n0 threshold_n0 phi2d_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
-xrefn_n0 threshold_n0 phi2d_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
++ top_p0 top_n0 gate_up gate_un phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
+xrefp_p0 threshold_p0 trial_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefn_p0 threshold_p0 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
+xrefp_n0 threshold_n0 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefn_n0 threshold_n0 trial vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 cwire_threshold_p0 threshold_p0 vss 2f ; wire estimate
 cwire_threshold_n0 threshold_n0 vss 2f ; wire estimate
-xcomparator0 top_p0 top_n0 strobe therm0 therm_b0 vdd vss comparator
+xcomparator0 top_p0 top_n0 decide therm0 therm_b0 vdd vss comparator
 
 * comparator 1, trip at y = -4U
 xsummer1 up un x1p x1n x2p x2n vcm threshold_p1 threshold_p1 vss threshold_n1 threshold_n1 vss
-+ top_p1 top_n1 phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
-xrefp_p1 threshold_p1 phi2d vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
-xrefn_p1 threshold_p1 phi2d vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xrefp_n1 threshold_n1 phi2d_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
-xrefn_n1 threshold_n1 phi2d_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
++ top_p1 top_n1 gate_up gate_un phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
+xrefp_p1 threshold_p1 trial_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefn_p1 threshold_p1 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
+xrefp_n1 threshold_n1 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefn_n1 threshold_n1 trial vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 cwire_threshold_p1 threshold_p1 vss 2f ; wire estimate
 cwire_threshold_n1 threshold_n1 vss 2f ; wire estimate
-xcomparator1 top_p1 top_n1 strobe therm1 therm_b1 vdd vss comparator
+xcomparator1 top_p1 top_n1 decide therm1 therm_b1 vdd vss comparator
 
 * comparator 2, trip at y = -2U
 xsummer2 up un x1p x1n x2p x2n vcm threshold_p2 vss vss threshold_n2 vss vss
-+ top_p2 top_n2 phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
-xrefp_p2 threshold_p2 phi2d vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
-xrefn_p2 threshold_p2 phi2d vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xrefp_n2 threshold_n2 phi2d_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
-xrefn_n2 threshold_n2 phi2d_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
++ top_p2 top_n2 gate_up gate_un phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
+xrefp_p2 threshold_p2 trial_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefn_p2 threshold_p2 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
+xrefp_n2 threshold_n2 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefn_n2 threshold_n2 trial vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 cwire_threshold_p2 threshold_p2 vss 2f ; wire estimate
 cwire_threshold_n2 threshold_n2 vss 2f ; wire estimate
-xcomparator2 top_p2 top_n2 strobe therm2 therm_b2 vdd vss comparator
+xcomparator2 top_p2 top_n2 decide therm2 therm_b2 vdd vss comparator
 
 * comparator 3, trip at y = 0
 xsummer3 up un x1p x1n x2p x2n vcm vss vss vss vss vss vss
-+ top_p3 top_n3 phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
-xcomparator3 top_p3 top_n3 strobe therm3 therm_b3 vdd vss comparator
++ top_p3 top_n3 gate_up gate_un phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
+xcomparator3 top_p3 top_n3 decide therm3 therm_b3 vdd vss comparator
 
 * comparator 4, trip at y = 2U
 xsummer4 up un x1p x1n x2p x2n vcm threshold_p4 vss vss threshold_n4 vss vss
-+ top_p4 top_n4 phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
-xrefp_p4 threshold_p4 phi2d_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
-xrefn_p4 threshold_p4 phi2d_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xrefp_n4 threshold_n4 phi2d vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
-xrefn_n4 threshold_n4 phi2d vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
++ top_p4 top_n4 gate_up gate_un phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
+xrefp_p4 threshold_p4 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefn_p4 threshold_p4 trial vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
+xrefp_n4 threshold_n4 trial_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefn_n4 threshold_n4 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 cwire_threshold_p4 threshold_p4 vss 2f ; wire estimate
 cwire_threshold_n4 threshold_n4 vss 2f ; wire estimate
-xcomparator4 top_p4 top_n4 strobe therm4 therm_b4 vdd vss comparator
+xcomparator4 top_p4 top_n4 decide therm4 therm_b4 vdd vss comparator
 
 * comparator 5, trip at y = 4U
 xsummer5 up un x1p x1n x2p x2n vcm threshold_p5 threshold_p5 vss threshold_n5 threshold_n5 vss
-+ top_p5 top_n5 phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
-xrefp_p5 threshold_p5 phi2d_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
-xrefn_p5 threshold_p5 phi2d_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xrefp_n5 threshold_n5 phi2d vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
-xrefn_n5 threshold_n5 phi2d vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
++ top_p5 top_n5 gate_up gate_un phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
+xrefp_p5 threshold_p5 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefn_p5 threshold_p5 trial vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
+xrefp_n5 threshold_n5 trial_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefn_n5 threshold_n5 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 cwire_threshold_p5 threshold_p5 vss 2f ; wire estimate
 cwire_threshold_n5 threshold_n5 vss 2f ; wire estimate
-xcomparator5 top_p5 top_n5 strobe therm5 therm_b5 vdd vss comparator
+xcomparator5 top_p5 top_n5 decide therm5 therm_b5 vdd vss comparator
 
 * comparator 6, trip at y = 6U
 xsummer6 up un x1p x1n x2p x2n vcm threshold_p6 threshold_p6 threshold_p6 threshold_n6 threshold_n6 threshold_n6
-+ top_p6 top_n6 phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
-xrefp_p6 threshold_p6 phi2d_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
-xrefn_p6 threshold_p6 phi2d_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xrefp_n6 threshold_n6 phi2d vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
-xrefn_n6 threshold_n6 phi2d vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
++ top_p6 top_n6 gate_up gate_un phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
+xrefp_p6 threshold_p6 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefn_p6 threshold_p6 trial vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
+xrefp_n6 threshold_n6 trial_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefn_n6 threshold_n6 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 cwire_threshold_p6 threshold_p6 vss 2f ; wire estimate
 cwire_threshold_n6 threshold_n6 vss 2f ; wire estimate
-xcomparator6 top_p6 top_n6 strobe therm6 therm_b6 vdd vss comparator
+xcomparator6 top_p6 top_n6 decide therm6 therm_b6 vdd vss comparator
 
 .ends quantizer
 
@@ -100,12 +112,12 @@ xcomparator6 top_p6 top_n6 strobe therm6 therm_b6 vdd vss comparator
 * the trip is set by the threshold units alone.
 
 .subckt quantizer_summer up un x1p x1n x2p x2n vcm ref_p1 ref_p2 ref_p3 ref_n1 ref_n2 ref_n3
-+ top_p top_n phi1d_boost phi2_b phi2d_boost vdd vss
++ top_p top_n gate_up gate_un phi1d_boost phi2_b phi2d_boost vdd vss
 
 * bottom plates: the input in phi1d, vcm in phi2d
-xsample_up bottom_up phi1d_boost up vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small for little charge on release, 0.2 ns into 140 fF
+xsample_up bottom_up gate_up up vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small for little charge on release, 0.2 ns into 140 fF
 xreset_up bottom_up phi2d_boost vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xsample_up
-xsample_un bottom_un phi1d_boost un vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xsample_up
+xsample_un bottom_un gate_un un vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xsample_up
 xreset_un bottom_un phi2d_boost vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xsample_up
 xsample_x1p bottom_x1p phi1d_boost x1p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xsample_up
 xreset_x1p bottom_x1p phi2d_boost vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xsample_up
@@ -182,3 +194,118 @@ cwire_top_p top_p vss 10f ; wire estimate across 24 units
 cwire_top_n top_n vss 10f ; wire estimate across 24 units
 
 .ends quantizer_summer
+
+
+* Bootstrapped gate of the summers' u samplers, one a side, shared by the seven networks.
+* gate sits at in + r vdd through phi, with r about 0.9. The bottom-plate pull-down waits
+* until the gate is down, so that it takes no charge from in, and gate_low then releases
+* the comparators' strobe.
+
+.subckt quantizer_bootstrap in gate phi phi_b gate_low vdd vss
+
+* boot capacitor, charged to vdd while phi is low
+xboot boot_top boot_bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 300 fF, about 9 times the gate node
+xcharge vdd charge_gate boot_top boot_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; recharges in about 1 ns
+* The bottom plate stays at vss until the gate is up. Released at phi's rise, it floats
+* while the top plate charges the gate and falls below vss.
+xbottom_low boot_bottom gate_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds the bottom plate within 0.1 V of vss while the top plate charges the gate
+
+* The precharge gate follows the top plate while the gate is up, and falls to the bottom
+* plate, never below it. Gated by gate, it would see the whole boosted top plate while
+* the bottom plate waits.
+xcharge_up boot_top top_gate charge_gate boot_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; follows the top plate as it lifts
+xcharge_cascode charge_gate vdd charge_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeps charge_mid below vdd
+xcharge_down charge_mid charge_release boot_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; only a gate
+
+* bootstrap while phi is high
+xtop boot_top top_gate gate boot_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small: what it passes while the gate falls comes from in
+xbottom_in in gate boot_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 300 fF in about 1 ns
+xtop_start top_gate start boot_bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; starts the bootstrap
+xtop_hold top_gate gate boot_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, holds when in is too high for xtop_start
+xtop_off top_gate start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns xtop off with the pull-down, and holds top_gate until xtop_start takes it
+
+* gate pull-down, cascoded because the gate reaches in + vdd
+xcascode gate vdd off_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps off_mid below vdd
+xoff off_mid phi_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast against xtop, so that little leaves in
+
+* The gate is read through a cascode with a weak pull-up, a copy at logic levels.
+xgate_cascode gate vdd gate_copy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reads the gate
+xgate_keep gate_copy vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, sunk by xoff while the gate is down
+
+* sequencing
+xgate_low gate_copy gate_low vdd vss quantizer_inverter
+xrelease_nand phi_b gate_low release_b vdd vss quantizer_nand
+xrelease release_b charge_release vdd vss quantizer_inverter
+* The bootstrap starts only once the precharge gate's pull-down has let go, or the top
+* plate drains through it.
+xstart phi_b charge_release start vdd vss quantizer_nor
+
+cwire_gate gate vss 15f ; wire estimate, runs past all seven networks
+cwire_boot_top boot_top vss 4f ; wire estimate
+cwire_boot_bottom boot_bottom vss 4f ; wire estimate
+cwire_top_gate top_gate vss 6f ; against the kick of its drivers' edges, which lifted it over vdd + 0.1 V
+cwire_gate_copy gate_copy vss 1f ; wire estimate
+cwire_release_b release_b vss 3f ; against the kick of phi_b, which took it below vss
+cwire_charge_gate charge_gate vss 3f ; against the kick of charge_release, which took it below vss
+
+.ends quantizer_bootstrap
+
+
+* Comparator strobe, held until both u sampler gates are down
+.subckt quantizer_strobe strobe gate_low_p gate_low_n decide vdd vss
+xna decide_b strobe mid_a vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; stack of three
+xnb mid_a gate_low_p mid_b vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; same
+xnc mid_b gate_low_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; same
+xpa decide_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel
+xpb decide_b gate_low_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+xpc decide_b gate_low_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+xdrive_n decide decide_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; seven comparator clocks, about 60 fF
+xdrive_p decide decide_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; twice the NMOS
+cwire_decide_b decide_b vss 2f ; wire estimate
+cwire_decide decide vss 15f ; wire estimate, to seven comparators
+.ends quantizer_strobe
+
+
+* Minimum logic of the bootstrap's sequencing
+.subckt quantizer_inverter a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS
+cwire_y y vss 1f ; wire estimate
+.ends quantizer_inverter
+
+.subckt quantizer_nand a b y vdd vss
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; same
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pair
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; same
+cwire_y y vss 1f ; wire estimate
+.ends quantizer_nand
+
+.subckt quantizer_nor a b y vdd vss
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parallel pair
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series pair
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; same
+cwire_y y vss 1f ; wire estimate
+.ends quantizer_nor
+
+* trial rises once phi1d_boost is up and falls when phi2d rises: a set-reset latch of
+* NOR gates, set by a logic copy of phi1d_boost.
+.subckt quantizer_trial phi_boost reset trial trial_b vdd vss
+xboost_cascode phi_boost vdd boost_copy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reads phi_boost at logic levels
+xboost_keep boost_copy vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, a few uA while phi_boost is low
+cwire_boost_copy boost_copy vss 1f ; wire estimate
+xboost_b boost_copy boost_b vdd vss quantizer_inverter
+xset boost_b set vdd vss quantizer_inverter
+xlatch_q reset held_b held vdd vss quantizer_nor
+xlatch_qb set held held_b vdd vss quantizer_nor
+* drivers for 24 reference inverters, about 70 fF
+xdrive_b1 held drive_b vdd vss quantizer_inverter
+xdrive_bn trial drive_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 70 fF in about 0.1 ns
+xdrive_bp trial drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; twice the NMOS
+xdrive_1 held_b drive vdd vss quantizer_inverter
+xdrive_n trial_b drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xdrive_bn
+xdrive_p trial_b drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; twice the NMOS
+cwire_trial trial vss 20f ; wire estimate, to the reference inverters
+cwire_trial_b trial_b vss 20f ; wire estimate
+.ends quantizer_trial

@@ -5,6 +5,7 @@ import pytest
 
 from rawfiles import write_rawfile
 from vasmod_measure import quantizer
+from vasmod_measure.netlist import Device
 from vasmod_measure.quantizer import MeasurementError, measure
 from vasmod_measure.rawfile import RawfileError, read_rawfile
 
@@ -13,11 +14,11 @@ VDD = 1.8
 GRID = 0.05e-9
 EDGE = 0.1e-9
 RESOLUTION_CODES = 4  # the search stops at 0.25 mV, 4 DAC steps
-TOP_BIT = 10  # 2^10 DAC steps, the first trial above the window bottom
+TOP_BIT = 9  # 2^9 DAC steps above the window bottom, the first trial at the ideal threshold
 
 
 def window_bottom(comparator):
-    return 2 ** 14 + round((comparator - 3) * 3657.142857) - 1024
+    return 2 ** 14 + round((comparator - 3) * 3657.142857) - 512
 
 
 def search(trip, comparator):
@@ -180,12 +181,34 @@ def test_decisions_out_of_order_fail():
         quantizer.trip_point([0.010, 0.011, 0.0105], [True, False, False])
 
 
-def test_trip_outside_the_window_fails(tmp_path):
+def test_first_trial_is_the_ideal_threshold():
+    for comparator in range(quantizer.COMPARATORS):
+        levels, _ = search(quantizer.ideal_threshold(comparator), comparator)
+        assert levels[0] == pytest.approx(quantizer.ideal_threshold(comparator), abs=quantizer.DAC_LSB)
+
+
+def test_window_covers_a_failing_offset():
+    assert quantizer.WINDOW / 2 / STEP > 0.125
+
+
+@pytest.mark.parametrize("shift, edge", [(0.1, 1), (-0.1, -1)])
+def test_trip_outside_the_window_gives_the_edge(tmp_path, shift, edge):
     trips = list(TRIPS)
-    trips[5] += 0.1  # 100 mV past the window's top
+    trips[5] += shift  # 100 mV past the window's edge
     time, vectors, _ = synthetic(trips, UP, DOWN)
+    figures = measure(read_rawfile(write_case(tmp_path / "outside.raw", time, vectors)), VDD)
+    threshold = quantizer.ideal_threshold(5)
+    assert figures["trip_mv_c5"] == pytest.approx((threshold + edge * quantizer.WINDOW / 2) * 1e3)
+    assert figures["offset_steps_c5"] == pytest.approx(quantizer.WINDOW / 2 / STEP)
+    assert figures["offset_steps"] > 0.125
+    assert figures["delay_ns_c5"] == pytest.approx(quantizer.NO_DECISION * 1e9)
+    assert figures["delay_ns"] > 5
+    assert figures["offset_steps_c4"] == pytest.approx(abs(SHARES[4]), abs=0.001)
+
+
+def test_trip_point_without_a_threshold_fails():
     with pytest.raises(MeasurementError, match="never trips"):
-        measure(read_rawfile(write_case(tmp_path / "outside.raw", time, vectors)), VDD)
+        quantizer.trip_point([0.1, 0.05, 0.07], [False, False, False])
 
 
 def test_unresolved_delay_step_fails(tmp_path):
@@ -219,6 +242,34 @@ def test_missing_rawfile_fails(tmp_path):
 def test_garbled_rawfile_fails():
     with pytest.raises(RawfileError):
         read_rawfile(CASES / "quantizer_garbled.raw")
+
+
+def test_bootstraps_are_in_the_stress_scope():
+    names = [device.name for device in quantizer.stressed_devices()]
+    for side in ("p", "n"):
+        assert f"xdut.xbootstrap_{side}.xtop" in names
+        assert f"xdut.xbootstrap_{side}.xbottom_in" in names
+    assert sum(name.endswith((".xsample_up", ".xsample_un")) for name in names) == 14
+    assert not any(".xcomparator" in name for name in names)
+
+
+def test_stress_is_measured_and_a_missing_node_fails(known, tmp_path):
+    time, vectors, _ = synthetic(TRIPS, UP, DOWN)
+    stressed = [Device("xdut.xsample", "sky130_fd_pr__nfet_01v8", "v_drain", "v_gate", "vrefp", "0")]
+    vectors["v(v_gate)"] = np.full_like(time, 2.0)
+    vectors["v(v_drain)"] = np.full_like(time, 0.6)
+    figures = measure(read_rawfile(write_case(tmp_path / "stress.raw", time, vectors)), VDD, stressed)
+    assert figures["bootstrap_overstress_v"] == pytest.approx(2.0 - 0.6 - VDD)
+    del vectors["v(v_drain)"]
+    with pytest.raises(MeasurementError, match="v_drain"):
+        measure(read_rawfile(write_case(tmp_path / "no_drain.raw", time, vectors)), VDD, stressed)
+
+
+def test_options_follow_the_header(monkeypatch):
+    monkeypatch.setattr(quantizer, "OPTIONS", "reltol=1e-3")
+    text = quantizer.deck("header.spice", "cells.spice", Path("quantizer.vvp"), VDD)
+    lines = text.splitlines()
+    assert lines.index(".option reltol=1e-3") == lines.index(".include header.spice") + 1
 
 
 def test_command_without_signoff_fails(monkeypatch):

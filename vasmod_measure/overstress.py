@@ -75,7 +75,7 @@ def boosted_plateau(time, boosted, plain, half, skip=1):
     return float(min(lows[skip:])), float(max(highs[skip:]))
 
 
-BOOSTING_CELLS = {"clockgen_booster", "bootstrap_switch"}
+BOOSTING_CELLS = {"clockgen_booster", "bootstrap_switch", "quantizer_bootstrap"}
 
 
 def boosted_scope(devices, cells, boosted_nets, boosting_cells=BOOSTING_CELLS):

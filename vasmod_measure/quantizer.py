@@ -1,11 +1,16 @@
 """Quantizer trip points and comparator delays, from one transient with the search in the loop.
 
-benches/sar_controller.sv drives a bench DAC on the differential u input while x1 = x2 = 0.
-For each comparator in turn it makes 9 successive-approximation decisions in a 128 mV
-window around the ideal threshold, then applies the trip point plus and minus 1 mV. The
-figures here come from the rawfile alone: y and each decision are read at the strobe
+The quantizer is driven as the analog top drives it. benches/sar_controller.sv sets a bench
+DAC, which reaches u through the first integrator's input switches with Cs1 and the DAC
+units on the node. The two integrators hold x1 and x2 near zero: their transfer switches
+stay open, so each OTA keeps its hold configuration through every clock. For each
+comparator in turn the controller makes 8 successive-approximation decisions in a 64 mV
+window that starts at the ideal threshold, then applies the trip point plus and minus 1 mV.
+The figures here come from the rawfile alone: y and each decision are read at the strobe
 edges, and a comparator's trip point is the middle of the bracket between the highest
-search trial that read 0 and the lowest that read 1.
+search trial that read 0 and the lowest that read 1. A comparator that does not trip inside
+the window gets the window's edge as its trip point and half a clock as its delay, both
+past their limits.
 """
 
 import sys
@@ -13,20 +18,24 @@ from pathlib import Path
 
 import numpy as np
 
+from .netlist import NetlistError, flatten
 from .ngspice import XSPICE_TRTOL, command_bench
+from .overstress import StressError, gate_stress, nodes_of
 from .waveform import crossings
 
 PERIOD = 50e-9
 CLOCK_START = 5e-9
 COMPARATORS = 7
 IDLE_DECISIONS = 2
-SEARCH_STEPS = 9
+SEARCH_STEPS = 8
 DELAY_STEPS = 2  # trip + 1 mV and trip - 1 mV, in either order
 STEPS_PER_COMPARATOR = SEARCH_STEPS + DELAY_STEPS
 DECISIONS = IDLE_DECISIONS + COMPARATORS * STEPS_PER_COMPARATOR
 DAC_BITS = 15
 DAC_LSB = 62.5e-6
 SEARCH_RESOLUTION = 4 * DAC_LSB  # 0.25 mV
+WINDOW = 2 ** (SEARCH_STEPS + 2) * DAC_LSB  # 64 mV, half of it either side of the ideal threshold
+NO_DECISION = 25e-9  # the delay of a comparator that never trips: half a clock
 OVERDRIVE = 1e-3
 OVERDRIVE_TOLERANCE = 0.1e-3
 VCM = 0.9
@@ -77,13 +86,18 @@ def held_decisions(time, output, edges, half):
     return sample(time, output, edges + DECISION_READ * PERIOD) > half
 
 
-def trip_point(levels, decided):
-    """Middle of the bracket between the highest level read as 0 and the lowest read as 1."""
+def trip_point(levels, decided, threshold=None):
+    """Middle of the bracket between the highest level read as 0 and the lowest read as 1.
+
+    A comparator that reads the same at every trial trips outside the window that starts at
+    threshold, and gets the window's edge on that side. Without threshold it fails."""
     levels = np.asarray(levels, dtype=float)
     decided = np.asarray(decided, dtype=bool)
     if decided.all() or not decided.any():
-        raise MeasurementError(f"the comparator read {int(decided[0])} at every trial from "
-                               f"{levels.min() * 1e3:.1f} to {levels.max() * 1e3:.1f} mV; it never trips")
+        if threshold is None:
+            raise MeasurementError(f"the comparator read {int(decided[0])} at every trial from "
+                                   f"{levels.min() * 1e3:.1f} to {levels.max() * 1e3:.1f} mV; it never trips")
+        return threshold - WINDOW / 2 if decided.all() else threshold + WINDOW / 2
     lower = levels[~decided].max()
     upper = levels[decided].min()
     if lower >= upper:
@@ -117,7 +131,11 @@ def comparator_figures(time, y_at_edges, edges, q, q_b, comparator, half, step=S
     """
     search, delay_steps = schedule(comparator)
     decided = held_decisions(time, q, edges[search], half)
-    trip = trip_point(y_at_edges[search], decided)
+    threshold = ideal_threshold(comparator, step)
+    trip = trip_point(y_at_edges[search], decided, threshold)
+    offset = abs(trip - threshold) / step
+    if decided.all() or not decided.any():
+        return offset, NO_DECISION, trip
     delays = {}
     for index in delay_steps:
         overdrive = y_at_edges[index] - trip
@@ -133,11 +151,11 @@ def comparator_figures(time, y_at_edges, edges, q, q_b, comparator, half, step=S
         delays[wanted] = rise_delay(time, q if wanted else q_b, edges[index], half)
     if len(delays) != 2:
         raise MeasurementError(f"comparator {comparator}: both delay steps went the same way")
-    offset = abs(trip - ideal_threshold(comparator, step)) / step
     return offset, worst(delays.values()), trip
 
 
-def measure(raw, vdd):
+def measure(raw, vdd, stressed=()):
+    """Figures of one run. With stressed devices it adds the largest gate stress among them, less vdd."""
     time = raw.time
     if len(time) < 3 or np.any(np.diff(time) < 0):
         raise MeasurementError("the time vector is not a transient's")
@@ -169,6 +187,13 @@ def measure(raw, vdd):
 
     figures = {"offset_steps": worst(offsets), "delay_ns": worst(delays) * 1e9, "power_mw": power * 1e3,
                **figures}
+    if stressed:
+        try:
+            stress, where = gate_stress(raw, stressed)
+        except StressError as error:
+            raise MeasurementError(str(error)) from None
+        figures["bootstrap_overstress_v"] = stress - vdd
+        print(f"quantizer: largest gate stress in the u samplers' bootstraps at {where}", file=sys.stderr)
     return figures
 
 
@@ -181,16 +206,47 @@ def dac_lines():
     return "\n".join(lines)
 
 
-def deck(header, netlist, vvp, vdd):
-    stop = CLOCK_START + PERIOD * (DECISIONS + 1.5)
+OPTIONS = ""  # the configuration's tolerances
+SUMMING_LEVEL = 0.3  # vcmi, where the integrators' summing nodes start
+DUT = ("xdut up un x1p x1n x2p x2n vcm vrefp vrefn\n"
+       "+ phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost strobe\n"
+       "+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 vdd_quantizer 0 quantizer")
+
+
+def stressed_devices():
+    """The bootstraps' devices and the u samplers that their gates drive."""
+    circuit = f".include {ROOT / 'cells' / 'quantizer.spice'}\n{DUT}\n"
+    try:
+        devices, cells = flatten(circuit, ROOT)
+    except NetlistError as error:
+        raise MeasurementError(str(error)) from None
+    bootstraps = tuple(path + "." for path, cell in cells.items() if cell == "quantizer_bootstrap")
+    scope = [device for device in devices
+             if device.name.startswith(bootstraps) or device.name.rsplit(".", 1)[-1] in ("xsample_up", "xsample_un")]
+    if not scope:
+        raise MeasurementError("the quantizer has no bootstrapped u sampler")
+    return scope
+
+
+def deck(header, netlist, vvp, vdd, stressed=()):
+    stop = CLOCK_START + PERIOD * (DECISIONS + 0.5)
     therms = " ".join(f"therm{index}" for index in reversed(range(COMPARATORS)))
     logic_therms = " ".join(f"logic_therm{index}" for index in reversed(range(COMPARATORS)))
     logic_code = " ".join(f"logic_code{bit}" for bit in reversed(range(DAC_BITS)))
     code = " ".join(f"code{bit}" for bit in reversed(range(DAC_BITS)))
     saved = " ".join([f"v(therm{index}) v(xdut.therm_b{index})" for index in range(COMPARATORS)])
+    stress_nodes = " ".join(f"v({node})" for node in nodes_of(stressed))
+    options = f".option {OPTIONS}" if OPTIONS else ""
+    held = " ".join(f"v({node})=" + (f"{SUMMING_LEVEL}" if "summing" in node else f"{VCM}")
+                    for node in ("xint1.summing_p", "xint1.summing_n", "xint2.summing_p", "xint2.summing_n",
+                                 "x1p", "x1n", "x2p", "x2n"))
+    stress_save = f".save {stress_nodes}" if stress_nodes else ""
     return f"""quantizer trip points and comparator delays, search controller in the loop
 .include {header}
+{options}
 .include {netlist}
+.include {ROOT / 'cells' / 'integrator1.spice'}
+.include {ROOT / 'cells' / 'integrator2.spice'}
 .include {ROOT / 'cells' / 'quantizer.spice'}
 
 * supplies and references; the quantizer has its own supply for its power
@@ -202,19 +258,14 @@ vrefn_source vrefn_bench 0 {VREFN}
 rrefn vrefn_bench vrefn 10
 vcm_source vcm_bench 0 {VCM}
 rcm vcm_bench vcm 10
+ibench vdd ibias 20u
+xbias ibias vcmi iota1 iota2 vdd 0 bias
 
 * 20 MHz clock, 0.2 ns edges, 50 ohm
 vclk_source clk_bench 0 pulse(0 {vdd} {CLOCK_START:.4g} 0.2n 0.2n 24.8n {PERIOD:.4g})
 rclk clk_bench clk 50
 xclock clk vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost strobe
 + vdd 0 clockgen
-
-* x1 = x2 = 0, from the integrator outputs' impedance
-vx_source x_bench 0 {VCM}
-rx1p x_bench x1p 100
-rx1n x_bench x1n 100
-rx2p x_bench x2p 100
-rx2n x_bench x2n 100
 
 * search controller
 abridge_in [strobe {therms}] [logic_strobe {logic_therms}] to_logic
@@ -224,29 +275,35 @@ acontroller [logic_strobe {logic_therms}] [{logic_code}] controller
 abridge_out [{logic_code}] [{code}] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1 t_rise=0.2n t_fall=0.2n
 
-* bench DAC: u = (code - 2^14) x 62.5 uV, split evenly between the two sides
+* bench DAC: u = (code - 2^14) x 62.5 uV, split evenly between the two sides, 50 ohm a side
 {dac_lines()}
 eu_p u_p_bench vcm_bench dac_sum 0 0.5
 eu_n u_n_bench vcm_bench dac_sum 0 -0.5
-ru_p u_p_bench u_p_source 50
-ru_n u_n_bench u_n_source 50
+ru_p u_p_bench vinp 50
+ru_n u_n_bench vinn 50
 
-* u switches, as the first integrator's: the input in phi1d and vcm in phi2d
-xsample_p up phi1d_boost u_p_source 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
-xsample_n un phi1d_boost u_n_source 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
-xclear_p up phi2d_boost vcm 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xclear_n un phi2d_boost vcm 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-cwire_up up 0 20f
-cwire_un un 0 20f
+* u comes through the first integrator's bootstrapped switches, with Cs1 and the DAC on
+* the node. Its phi2 stays low, so the transfer switches never close and OTA1 holds x1.
+* sel selects four units; the DAC units sit at vcm whenever the quantizer decides.
+xint1 vinp vinn up un x1p x1n x1p x1n vcm vcmi vrefp vrefn
++ vdd vdd vdd vdd 0 0 0 0
++ phi1 phi1_b phi1d phi1d_b 0 vdd phi2d phi2d_b phi1d_boost phi2d_boost iota1 vdd 0 integrator1
 
-xdut up un x1p x1n x2p x2n vcm vrefp vrefn
-+ phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost strobe
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 vdd_quantizer 0 quantizer
+* The second integrator samples x1 in phi2 as in the top. Its phi1 stays low, so OTA2 holds x2.
+xint2 x1p x1n x2p x2n x2p x2n vcm vcmi
++ 0 vdd phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost iota2 vdd 0 integrator2
+
+* The summing nodes have no DC path, so the operating point starts them and the OTA
+* outputs at their levels in phase.
+.ic {held}
+
+{DUT}
 
 {XSPICE_TRTOL}
 
 .save v(strobe) v(up) v(un) v(x1p) v(x1n) v(x2p) v(x2n) {saved}
 .save v(vdd_quantizer) v(vrefp) v(vrefn) i(vquantizer) i(vrefp_source) i(vrefn_source)
+{stress_save}
 .tran 0.1n {stop:.6g} 0 1n
 .end
 """
@@ -254,7 +311,13 @@ xdut up un x1p x1n x2p x2n vcm vrefp vrefn
 
 def main():
     logic = [ROOT / "benches" / "sar_controller.sv"]
-    return command_bench("quantizer", logic, deck, measure, MeasurementError)
+    try:
+        stressed = stressed_devices()
+    except MeasurementError as error:
+        print(f"quantizer: {error}", file=sys.stderr)
+        return 1
+    return command_bench("quantizer", logic, lambda *run: deck(*run, stressed=stressed),
+                         lambda raw, vdd: measure(raw, vdd, stressed), MeasurementError)
 
 
 if __name__ == "__main__":
