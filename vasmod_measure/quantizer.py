@@ -206,7 +206,10 @@ def dac_lines():
     return "\n".join(lines)
 
 
-OPTIONS = ""  # the configuration's tolerances
+# Options after the header, for this bench alone. None is set: with reltol = 3e-4 one trip
+# moved by 0.27 mV against reltol = 1e-4 in ss_hot sample 2, and with 1e-3 the delays of
+# an earlier version of the quantizer moved by up to 0.25 ns.
+OPTIONS = ""
 SUMMING_LEVEL = 0.3  # vcmi, where the integrators' summing nodes start
 DUT = ("xdut up un x1p x1n x2p x2n vcm vrefp vrefn\n"
        "+ phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost strobe\n"
