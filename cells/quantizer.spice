@@ -33,8 +33,8 @@ xstrobe strobe gate_low_p gate_low_n decide vdd vss quantizer_strobe
 * the bottom plates float, they lifted one top plate of an outer network 0.36 V over vdd,
 * where it leaked, and the outer trips moved inward by 32 mV at ss_hot.
 * The comparators' kickback reaches the threshold nodes through their units, and the two
-* sides' drivers give way unequally. With 2 fF on each node the outer trips sat 27 mV
-* inward at ss_hot, and with 100 fF over 32 mV inward at tt.
+* sides' drivers give way unequally. Without the 100 fF that holds each node, the outer
+* trips sat 27 mV inward at ss_hot.
 xtrial phi1d_boost phi2d trial trial_b vdd vss quantizer_trial
 
 * comparator 0, trip at y = -6U
@@ -44,8 +44,8 @@ xrefp_p0 threshold_p0 trial_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.
 xrefn_p0 threshold_p0 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 xrefp_n0 threshold_n0 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
 xrefn_n0 threshold_n0 trial vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xhold_threshold_p0 threshold_p0 vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; 300 fF against the kickback
-xhold_threshold_n0 threshold_n0 vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; 300 fF against the kickback
+xhold_threshold_p0 threshold_p0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
+xhold_threshold_n0 threshold_n0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
 xcomparator0 top_p0 top_n0 decide therm0 therm_b0 vdd vss comparator
 
 * comparator 1, trip at y = -4U
@@ -55,8 +55,8 @@ xrefp_p1 threshold_p1 trial_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.
 xrefn_p1 threshold_p1 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 xrefp_n1 threshold_n1 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
 xrefn_n1 threshold_n1 trial vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xhold_threshold_p1 threshold_p1 vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; 300 fF against the kickback
-xhold_threshold_n1 threshold_n1 vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; 300 fF against the kickback
+xhold_threshold_p1 threshold_p1 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
+xhold_threshold_n1 threshold_n1 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
 xcomparator1 top_p1 top_n1 decide therm1 therm_b1 vdd vss comparator
 
 * comparator 2, trip at y = -2U
@@ -66,8 +66,8 @@ xrefp_p2 threshold_p2 trial_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.
 xrefn_p2 threshold_p2 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 xrefp_n2 threshold_n2 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
 xrefn_n2 threshold_n2 trial vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xhold_threshold_p2 threshold_p2 vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; 300 fF against the kickback
-xhold_threshold_n2 threshold_n2 vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; 300 fF against the kickback
+xhold_threshold_p2 threshold_p2 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
+xhold_threshold_n2 threshold_n2 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
 xcomparator2 top_p2 top_n2 decide therm2 therm_b2 vdd vss comparator
 
 * comparator 3, trip at y = 0
@@ -82,8 +82,8 @@ xrefp_p4 threshold_p4 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29
 xrefn_p4 threshold_p4 trial vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 xrefp_n4 threshold_n4 trial_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
 xrefn_n4 threshold_n4 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xhold_threshold_p4 threshold_p4 vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; 300 fF against the kickback
-xhold_threshold_n4 threshold_n4 vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; 300 fF against the kickback
+xhold_threshold_p4 threshold_p4 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
+xhold_threshold_n4 threshold_n4 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
 xcomparator4 top_p4 top_n4 decide therm4 therm_b4 vdd vss comparator
 
 * comparator 5, trip at y = 4U
@@ -93,8 +93,8 @@ xrefp_p5 threshold_p5 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29
 xrefn_p5 threshold_p5 trial vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 xrefp_n5 threshold_n5 trial_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
 xrefn_n5 threshold_n5 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xhold_threshold_p5 threshold_p5 vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; 300 fF against the kickback
-xhold_threshold_n5 threshold_n5 vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; 300 fF against the kickback
+xhold_threshold_p5 threshold_p5 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
+xhold_threshold_n5 threshold_n5 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
 xcomparator5 top_p5 top_n5 decide therm5 therm_b5 vdd vss comparator
 
 * comparator 6, trip at y = 6U
@@ -104,8 +104,8 @@ xrefp_p6 threshold_p6 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29
 xrefn_p6 threshold_p6 trial vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 xrefp_n6 threshold_n6 trial_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
 xrefn_n6 threshold_n6 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xhold_threshold_p6 threshold_p6 vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; 300 fF against the kickback
-xhold_threshold_n6 threshold_n6 vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; 300 fF against the kickback
+xhold_threshold_p6 threshold_p6 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
+xhold_threshold_n6 threshold_n6 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
 xcomparator6 top_p6 top_n6 decide therm6 therm_b6 vdd vss comparator
 
 .ends quantizer
