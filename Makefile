@@ -2,7 +2,7 @@ CONFIG := signoff/vasmod.toml
 SIGNOFF_SIM := signoff sim $(CONFIG)
 PYTHON_EXE ?= python3
 
-.PHONY: typ corners mc switches layout extract model sndr datasheet test signoff
+.PHONY: typ corners mc crossings switches layout extract model sndr datasheet test signoff
 
 # whole modulator at the typical corner, DWA cosimulated
 typ:
@@ -17,6 +17,10 @@ corners:
 mc:
 	$(SIGNOFF_SIM) settling quantizer --corner ss_hot --samples 30
 	$(SIGNOFF_SIM) modulator --corner ss_hot --samples 4
+
+# each block's shortest bench at the crossings of the ranges that no corner holds, and at ss_cold
+crossings:
+	signoff sim sweeps/crossings.toml ota1 ota2 settling quantizer --corner ss_cold,ff_hot_low,ss_cold_low_rc,ff_cold_high_rc --samples 0
 
 # on-resistance of the bootstrapped and boosted switches against node voltage
 switches:

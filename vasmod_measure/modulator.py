@@ -26,6 +26,11 @@ PORTS = ["vinp", "vinn", "vrefp", "vrefn", "vcm", "ibias", "clk", *(f"therm{inde
          *(f"sel{unit}" for unit in range(8)), "phi1", "vdd", "0"]
 UPPER_CELLS = ["integrator1", "integrator2", "quantizer", "vasmod"]
 BOOSTED_PHASES = (("xdut.phi1d_boost", "xdut.phi1d"), ("xdut.phi2d_boost", "xdut.phi2d"))
+# the summers' u samplers, gated by the quantizer's own bootstraps
+BOOTSTRAPPED_GATES = ("xdut.xquantizer.gate_up", "xdut.xquantizer.gate_un")
+# Looser than the configuration's reltol = 1e-4, at about a third of its CPU time a clock. The
+# design notes compare the two on the same deck.
+TOLERANCE = ".option reltol=1e-3"
 
 
 class MeasurementError(Exception):
@@ -116,7 +121,7 @@ def stressed_devices(header, netlist):
         devices, cells = flatten(circuit, ROOT)
     except NetlistError as error:
         raise MeasurementError(str(error)) from None
-    scope = boosted_scope(devices, cells, {boosted for boosted, _ in BOOSTED_PHASES})
+    scope = boosted_scope(devices, cells, {boosted for boosted, _ in BOOSTED_PHASES} | set(BOOTSTRAPPED_GATES))
     if not scope:
         raise MeasurementError("the netlist has no boosted or bootstrapped switch")
     return scope
@@ -130,6 +135,7 @@ def deck(header, netlist, vvp, vdd, stressed=()):
     stress_nodes = "\n".join(f".save v({node})" for node in sorted(phases | set(nodes_of(stressed))))
     return f"""vasmod modulator, +{INPUT_FS} FS DC
 {includes(header, netlist)}
+{TOLERANCE}
 
 * supplies and references ramp from zero
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})

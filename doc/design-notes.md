@@ -14,6 +14,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **The phi1 margin depends on the summer switch.** With the summer's switch at about 100 ohm instead of the 400 ohm first assumed, OTA1's phase margin in phi1 fell to 47 degrees at tt. Raising the nulling resistor from 530 to 980 ohm restored 52 to 62 degrees.
 
+**The stand-in summers understated the phi1 margin and overstated the window.** The ota1, ota2 and settling benches loaded x1, x2 and u with 1 pF through 100 ohm until the quantizer cell existed. With the cell itself as the load (`signoff sim signoff/vasmod.toml ota1 --corner C --samples 0` and the same for ota2 and settling, schematic, at tt, ss_cold and ff_cold), OTA1's phi1 margin rose from 52 to 62 degrees to 65 to 77, OTA2's margin from 63 to 67 degrees to 69 to 74, and the settling window fell by 0.10 to 0.15 ns because the strobe now drives eight comparators, one more than the analog top. In the AC decks every SR latch then sat at its metastable balance, so a .nodeset starts each from the decision at y = 0, and each summer top plate gets a 1 TH inductor to its charge-shared level. A settling run costs about 1.9 times the CPU of the stand-in's, mostly in the seven comparators.
+
 **Static phases leave nodes without a DC level.** In the AC decks the summing nodes and the CMFB control node see only capacitors and open switches. Each gets a 1 TH inductor to its switched steady-state level, which is a short at DC and open above about 1 Hz. Such inductors stop a transient ("timestep too small"), so they stay in the AC decks.
 
 **One wide finger ran 7% high.** A single 2 um finger at 10 uA in the bias mirror disagreed with its reference by 7%. Two 1 um fingers agree within 0.8%.
@@ -28,15 +30,41 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **The recharge PMOS saw 2.7 V from gate to drain.** Gated by the output, it returned charge to vdd. Its gate now follows the top plate and is pulled low only after the bottom plate falls.
 
+**The boosted phases over-boosted their real load.** The booster above lifted a capacitor precharged to vdd by vdd, so its level was 2 vdd Cb / (Cb + CL). Sized for the switch bench's 0.5 pF, it reached 3.0 to 3.4 V on the top's real load of about 0.1 pF, and the settling bench's gate stress read 0.90 to 1.05 V over vdd, worst on a DAC series switch. The booster now shares a precharged 1.6 pF with its load and then lifts the bottom plate to vcm, so out settles at r (vcm + vdd), with r = Cb / (Cb + CL + Cp) of 0.933 to 0.943 against a window of 0.917 (2.31 V at 1.62 V) to 0.965 (a 0.7 V node at 1.98 V). The load was counted from the netlists at 42 um of 0.15 um gates on phi1d_boost and 40 um on phi2d_boost, about 1.05 fF/um, and the switch bench now carries that load.
+
+**The booster's bottom plate fell to -0.6 V.** The load's charge left through it when the pass device closed. A 16 um NMOS now holds it until out has shared the charge, and only then does the lift to vcm begin.
+
+**The booster's end-of-phase order matters.** Out pulled down before the bottom plate fell would put vcm + vdd across the recharge device, and a vcm path gated by out would short vcm to vss. The pass device and the vcm path open first, the bottom plate falls, and out is pulled down last. The lift's last part is a low-threshold PMOS whose well sits at vcm, because the NMOS stops near 0.6 V at ss, 1.62 V, -40 C, and with 2 um it took over 3 ns there.
+
+**The DAC's series switch became a transmission gate that never closed at ss_cold.** Its gating senses phi2d_boost through an NMOS whose gate is at vdd, so that the logic never sees the boosted level. A plain NMOS passed only 0.8 V at ss, 1.62 V, -40 C, the gates closed late, and x1 peaked at 355 mV. A low-threshold sense device, a skewed inverter and a keeper now read the boosted phase, and x1 peaks at 244 mV there.
+
+**phi1d_boost must fall with phi1d.** Decoded from ck it fell 0.5 ns before phi1d at ss, and decoded from s1 it fell 0.3 to 0.7 ns after and moved the quantizer's outer trips out by up to 52 mV at tt. It is now decoded from ck delayed by two inverters.
+
+**Long-channel delay stages overshot the rails.** Their gate-to-drain capacitance coupled each edge back 0.14 to 0.19 V past vdd and vss, which the gate stress check counts. The stage now takes its delay from long series devices whose gates sit at the rails, behind short input devices, and nodes of 1 to 2 fF carry their wire estimates of at least 3 fF.
+
+**The input bootstrap's bottom plate fell to -0.4 V at turn-on.** It floated while the top plate shared its charge with the gate, which put 0.40 V over vdd on a device. An 8 um NMOS now holds it for five gate delays, and the gate pull-down waits one gate after the phase falls.
+
 **Operating-point inductors stalled the transient.** A 1 TH inductor, used to give floating nodes their DC level, stopped the settling run at the first clock edge. 1 kH works and passes under 1e-18 C during the run.
 
 **An OTA's offset railed x1 in mismatch samples.** With the summing nodes held at vcmi for the operating point, x1 started at -1.4 V, which gave 0.54% error and two of three samples unsettled. The settling deck now starts x1 and x2 at vcm with .ic.
 
 ## Integrators and the whole circuit
 
+**The first integrator's offset leaves the headroom.** The settling bench takes the input-referred offset from the settled x1 of its stretched run, where u - v is -4U, +4U and -4U in turn. In `signoff sim signoff/vasmod.toml settling --corner ss_hot --samples 30` (schematic, commit 07a2fcf) it read a mean of +2.5 mV and a sigma of 16.8 mV differential, from -35.3 to +35.6 mV, so 3 sigma is about 50 mV or 0.063 of full scale. An ideal loop of the difference equations in a scratch Python script, outside the project, gave an SQNR at -3 dBFS of 62.6 dB with no offset, 62.0 to 63.2 dB at 50 mV of either sign and 61.4 to 62.1 dB at 150 mV, lost about 2 dB at 200 mV and collapsed at 300 mV, where the quantizer overloads. The offset was therefore not reduced. Its 3 sigma of both signs is a case of the model.
+
 **The DAC's gating logic cost simulation time.** Each unit first had a NAND and a NOR that gated its reference switches with phi2d, eleven transistors a unit and 198 in all. Every transistor is evaluated at every timepoint of the 288-clock run. A unit is now a reference inverter between vrefp and vrefn, driven by the sel path, and an NMOS series switch with a boosted phi2d gate, four transistors in all. sel moves only while phi2d is low, so the inverter's edges never reach the plate. The DAC levels (+7U with no unit selected, -9U with all eight) were checked on the integrator with an ideal amplifier before and after.
 
 **A looser reltol broke the loop.** With reltol = 1e-3 the whole circuit ran about 1.8 times faster, but over the first 13 clocks at tt its codes ran to 0 and 7 and x1 swung by three steps, where reltol = 1e-4 gave codes of 3 to 5 and x1 within one step. The charge on the floating summing nodes was taken to be kept too loosely at 1e-3, and the whole-circuit run keeps the configuration's 1e-4. The trial came before the lost changes of sel described below, which give the same symptom, and it has not been repeated since.
+
+**The looser reltol holds once sel changes are kept.** The trial was repeated after the cosimulation fix below, on copies of the modulator bench's deck at tt (from `signoff sim signoff/vasmod.toml modulator --corner tt`, schematic, commit 07a2fcf, 288 clocks, each run by hand in ngspice on one core of a loaded machine), with the tolerance set after the header.
+
+| Tolerance | CPU a clock | Mean code | x1 | x2 | Clocks at codes 3, 4, 5, 6 |
+|---|---|---|---|---|---|
+| reltol = 1e-4, the configuration's | 6.9 s | 0.2500 FS | -0.233 to 0.218 V | -0.120 to 0.125 V | 18, 129, 104, 5 |
+| reltol = 1e-3 | 2.5 s | 0.2511 FS | -0.229 to 0.217 V | -0.120 to 0.133 V | 16, 132, 103, 5 |
+| reltol = 1e-3, chgtol = 1e-13 | 1.7 s | 0.2511 FS | -0.262 to 0.218 V | -0.128 to 0.127 V | 23, 123, 100, 10 |
+
+A change of 0.0011 FS is one code step in the sum over 256 clocks, the least that the mean can move. The code sequences part after the first tens of clocks in both loose runs, as a loop with a quantizer does from any small difference. chgtol widened the spread of codes and the swing of x1, so the whole-circuit bench takes reltol = 1e-3 alone, in its own deck.
 
 **Interpolated rawfiles had duplicate rows.** With .option interp and the XSPICE bridges, ngspice wrote rows whose times went backwards and a point count that disagreed with the data. The modulator bench writes every timepoint instead, and the reader refuses a data section whose size disagrees with its header.
 
@@ -57,3 +85,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Device bypass and a looser reltol made decisions disagree.** The quantizer bench first ran with reltol = 1e-3 and bypass = 1 to save time. In two of the 30 ss_hot samples a comparator then read 0 at 1 mV above the trip point that its own search had just found, and those samples gave no delay. A separate trial had bypass alone make decisions within 1 mV of a trip disagree. The bench now keeps the configuration's reltol = 1e-4, has no bypass, and sets xtrtol = 7 as the whole-circuit bench does. In the CI run of 29f65c2 (`signoff run`, schematic) with these settings both samples measured, sample 2 at 0.26 steps and 2.78 ns and sample 5 at 0.23 steps and 2.74 ns.
 
 **Larger threshold drivers moved the trips outward.** Reference inverters of 4 and 2 um in place of 1 and 0.5 um were tried against the comparators' kickback on the threshold nodes. In `signoff sim signoff/vasmod.toml quantizer --corner tt --samples 0` (schematic) the outer trips moved 4 to 6% outward and the largest offset rose from 0.077 to 0.131 steps, while the first three ss_hot samples (`--corner ss_hot --samples 3`) read 0.14 to 0.19 steps against 0.14 to 0.26. They were not taken.
+
+## Layout
+
+**Via landings under the minimum area.** Where a met2 track met a met4 spine, the met3 landing was 0.4 by 0.4 um, under the 0.24 um^2 minimum (met3.6), which gave 162 errors in Magic and 54 in the kit's KLayout deck. The spines are 0.7 um apart, so the landing stays 0.4 um wide and is now 0.62 um long.
+
+**Metal stubs too near a MIM capacitor.** The top level's met3 stubs ran 1 um from the input switch's boost capacitor (capm.11 in Magic, capm.2b_a in KLayout). The stub strip now keeps 2 um from each region.
+
+**Drawn wires load the integrator far above the estimates.** A scratch extraction of the drawn core in Magic (capacitance to substrate only, outside `signoff extract`) gave 82 to 86 fF on the summing nodes, 90 to 92 fF on the sampling plates' inner nets, 98 to 99 fF on x1 and 81 to 89 fF on u, against estimates of 10 to 30 fF in the cell files. Most of it is the capacitor array's own column and row tracks. Bringing the array's ports out above it and setting the switches beside the input switches took the summing nodes down from about 102 fF and the inner nets from 108 fF. The settling rows are judged on the extracted netlist once the core is complete.
