@@ -37,7 +37,7 @@ layout:
 	$(PYTHON_EXE) layout/integrator1.py
 
 extract:
-	@echo "make $@: the first-integrator layout lacks its DAC switches and sel inverters (signoff/pending lists it)"; exit 1
+	@echo "make $@: the first-integrator core has no configuration of its own yet (signoff/pending lists it)"; exit 1
 
 model sndr:
 	@echo "make $@: the real-number model is not written yet (signoff/pending lists it)"; exit 1

@@ -49,18 +49,34 @@ SIZES = {
     "boot.top_off": ("pfet", 1, 0.15, 1),
     "boot.cascode": ("nfet", 4, 0.15, 2),
     "boot.off": ("nfet", 4, 0.15, 2),
+    "boot.bottom_hold": ("nfet", 8, 0.15, 2),
+    "boot.hold_n": ("nfet", 0.42, 0.15, 1),
+    "boot.hold_p": ("pfet", 0.84, 0.15, 1),
     # integrator switches
     "reset_u": ("nfet", 4, 0.15, 1),
     "inner": ("nfet", 4, 0.15, 1),
     "transfer": ("nfet", 8, 0.15, 2),  # two fingers, where the schematic has one
     "unit": ("mim", 6.17, 6.17),
-    # sel inverters and DAC unit switches, placed last in the reserved row
+    # sel inverters
     "sel.p": ("pfet", 1.26, 0.15, 1),
     "sel.n": ("nfet", 0.63, 0.15, 1),
+    # DAC unit switches and reference inverter
     "dac.reset": ("nfet", 1, 0.15, 1),
-    "dac.connect": ("nfet", 2, 0.15, 1),
+    "dac.connect_n": ("nfet", 2, 0.15, 1),
+    "dac.connect_p": ("pfet_lvt", 4, 0.35, 1),
     "dac.refp": ("pfet_lvt", 2, 0.35, 1),
     "dac.refn": ("nfet", 1, 0.15, 1),
+    # DAC connect gating
+    "connect.sense": ("nfet_lvt", 1, 0.15, 1),
+    "connect.read_n": ("nfet_lvt", 1, 0.15, 1),
+    "connect.read_p": ("pfet", 0.42, 0.5, 1),
+    "connect.keeper": ("pfet", 0.42, 0.5, 1),
+    "connect.nand_n": ("nfet", 1, 0.15, 1),
+    "connect.nand_p": ("pfet", 1, 0.15, 1),
+    "connect.drive_n": ("nfet", 2, 0.15, 1),
+    "connect.drive_p": ("pfet", 4, 0.15, 1),
+    "connect.drive_b_n": ("nfet", 4, 0.15, 1),
+    "connect.drive_b_p": ("pfet", 8, 0.15, 2),
 }
 
 L = {
@@ -68,7 +84,7 @@ L = {
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
-    "polyres": (66, 13), "boundary": (235, 4),
+    "polyres": (66, 13),
     "m1.label": (68, 5), "m2.label": (69, 5), "m3.label": (70, 5), "m4.label": (71, 5),
 }
 
@@ -341,14 +357,14 @@ ROW_WIDTH = 150.0
 TRACK = 0.7  # met3 channel and met4 spine pitch
 SPINE_GAP = 3.0  # from the nearest spine to the first device
 REGION_GAP = 10.0  # between regions, room for the wiring that joins them
-# Reserved for the DAC units' switches and the sel inverters. Their present devices, drawn in rows
-# like the others, take about 8,500 um2, 63 um at the array's width; the transmission gates and
-# their gating circuit are allowed half as much again.
-DAC_ROW_HEIGHT = 95.0
 
 OTA_PORTS = "inp inn outp outn sensep sensen vcm ibias phi1 phi1_b phi2 phi2_b phi1d_boost phi2d_boost vdd vss".split()
 BOOTSTRAP_PORTS = "in out phi phi_b vdd vss".split()
 SWITCH_PORTS = "up un vcm vcmi sample_p sample_n summing_p summing_n phi1 phi2 phi2d_boost vss".split()
+INTEGRATOR_PORTS = ("vinp vinn up un ota_outp ota_outn x1p x1n vcm vcmi vrefp vrefn".split() + [f"sel{k}" for k in range(8)]
+                    + "phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost ibias vdd vss".split())
+DAC_PORTS = ([f"dac_{side}{k}_outer" for side in "pn" for k in range(9)]
+             + "vrefp vrefn vcm phi2d phi2d_boost phi1d_boost vdd vss".split() + [f"sel{k}" for k in range(8)])
 
 
 def mos_nets(d, g, s, b):
@@ -408,7 +424,7 @@ def ota_entries():
 
 
 def bootstrap_entries():
-    """One bootstrapped input switch, in its schematic's net names."""
+    """One bootstrapped input switch, in its schematic's net names, and its delay chain."""
     return [[("boot.switch", mos_nets("in", "gate", "out", "vss")),
              ("boot.capacitor", {"top": "boot_top", "bottom": "boot_bottom"}),
              ("boot.charge", mos_nets("vdd", "gate", "boot_top", "boot_top")),
@@ -419,7 +435,13 @@ def bootstrap_entries():
              ("boot.top_start", mos_nets("top_gate", "phi", "boot_bottom", "vss")),
              ("boot.top_hold", mos_nets("top_gate", "gate", "boot_bottom", "vss")),
              ("boot.cascode", mos_nets("gate", "vdd", "off_mid", "vss")),
-             ("boot.off", mos_nets("off_mid", "phi_b", "vss", "vss"))]]
+             ("boot.off", mos_nets("off_mid", "hold1", "vss", "vss")),
+             ("boot.bottom_hold", mos_nets("boot_bottom", "hold", "vss", "vss"))],
+            # the delay chain that holds the bottom plate and turns the gate off, in a row of its own
+            [(key, mos_nets(out, source, rail, rail))
+             for source, out in (("phi", "hold1"), ("hold1", "hold2"), ("hold2", "hold3"), ("hold3", "hold4"),
+                                 ("hold4", "hold"))
+             for key, rail in (("boot.hold_p", "vdd"), ("boot.hold_n", "vss"))]]
 
 
 def switch_entries():
@@ -432,6 +454,54 @@ def switch_entries():
     for side in "pn":
         entries.append(("transfer", mos_nets(f"sample_{side}", "phi2", f"summing_{side}", "vss")))
     return [entries]
+
+
+def sel_entries(k):
+    """The two sel inverters of DAC code bit k, making sel_b and sel_a."""
+    entries = []
+    for source, out in ((f"sel{k}", f"sel_b{k}"), (f"sel_b{k}", f"sel_a{k}")):
+        entries += [("sel.p", mos_nets(out, source, "vdd", "vdd")), ("sel.n", mos_nets(out, source, "vss", "vss"))]
+    return entries
+
+
+def dac_unit_entries(name, select_b):
+    """One DAC unit's reset switch, transmission gate and reference inverter."""
+    outer, reference = f"{name}_outer", f"{name}_reference"
+    return [("dac.reset", mos_nets(outer, "phi1d_boost", "vcm", "vss")),
+            ("dac.connect_n", mos_nets(outer, "connect", reference, "vss")),
+            ("dac.connect_p", mos_nets(outer, "connect_b", reference, "vdd")),
+            ("dac.refp", mos_nets(reference, select_b, "vrefp", "vdd")),
+            ("dac.refn", mos_nets(reference, select_b, "vrefn", "vss"))]
+
+
+def dac_connect_entries():
+    """The gating that drives connect and connect_b for every DAC unit."""
+    return [("connect.sense", mos_nets("phi2d_boost", "vdd", "sensed", "vss")),
+            ("connect.read_n", mos_nets("sensed_b", "sensed", "vss", "vss")),
+            ("connect.read_p", mos_nets("sensed_b", "sensed", "vdd", "vdd")),
+            ("connect.keeper", mos_nets("sensed", "sensed_b", "vdd", "vdd")),
+            ("connect.nand_n", mos_nets("early_b", "phi2d", "nand_mid", "vss")),
+            ("connect.nand_n", mos_nets("nand_mid", "sensed", "vss", "vss")),
+            ("connect.nand_p", mos_nets("early_b", "phi2d", "vdd", "vdd")),
+            ("connect.nand_p", mos_nets("early_b", "sensed", "vdd", "vdd")),
+            ("connect.drive_n", mos_nets("connect", "early_b", "vss", "vss")),
+            ("connect.drive_p", mos_nets("connect", "early_b", "vdd", "vdd")),
+            ("connect.drive_b_n", mos_nets("connect_b", "connect", "vss", "vss")),
+            ("connect.drive_b_p", mos_nets("connect_b", "connect", "vdd", "vdd"))]
+
+
+def dac_entries():
+    """Rows of the DAC region: two code bits a row, each with its sel inverters and its p and n units, so
+    that sel_a, sel_b and each unit's reference node stay in their row. The fixed units share the last row
+    with the connect gating."""
+    rows = []
+    for first in range(0, 8, 2):
+        row = []
+        for k in (first, first + 1):
+            row += sel_entries(k) + dac_unit_entries(f"dac_p{k}", f"sel_b{k}") + dac_unit_entries(f"dac_n{k}", f"sel_a{k}")
+        rows.append(row)
+    rows.append(dac_unit_entries("dac_p8", "vss") + dac_unit_entries("dac_n8", "vdd") + dac_connect_entries())
+    return rows
 
 
 ARRAY_PORTS = (["sample_p", "sample_n", "summing_p", "summing_n", "up", "un", "x1p", "x1n"]
@@ -485,13 +555,13 @@ class Region:
             self.requests.append((block, net, base + n * TRACK, min(xs), max(xs), "m3"))
         return base + len(order) * TRACK + 1.0, x
 
-    def rows(self, blocks, y=0.0):
-        """Each block's devices in rows of about ROW_WIDTH."""
+    def rows(self, blocks, y=0.0, row_width=ROW_WIDTH):
+        """Each block's devices in rows of about row_width."""
         rows = []
         for entries in blocks:
             current, width = [], 0.0
             for entry in entries:
-                if current and width > ROW_WIDTH:
+                if current and width > row_width:
                     rows.append(current)
                     current, width = [], 0.0
                 current.append(entry)
@@ -615,13 +685,21 @@ def switches(layout, parts):
     return region.spines()
 
 
+def dac_switches(layout, parts):
+    region = Region(layout, "dac_switches", DAC_PORTS, parts)
+    # a row a block, each about as wide as the array
+    region.rows(dac_entries(), row_width=1000.0)
+    return region.spines()
+
+
 def capacitor_array(layout, parts):
     region = Region(layout, "capacitor_array", ARRAY_PORTS, parts)
     region.array()
     return region.spines()
 
 
-REGIONS = {"ota1": ota1, "bootstrap_switch": bootstrap_switch, "switches": switches, "capacitor_array": capacitor_array}
+REGIONS = {"ota1": ota1, "bootstrap_switch": bootstrap_switch, "switches": switches, "dac_switches": dac_switches,
+           "capacitor_array": capacitor_array}
 
 
 # The integrator's nets on each region's ports, where they differ from the port's name
@@ -669,36 +747,34 @@ class Core:
             x += region.bbox().width() + REGION_GAP
         self.y += height + strip + REGION_GAP
 
-    def reserve(self, width, height):
-        self.cell.box("boundary", 0.0, self.y, width, self.y + height)
-        self.y += height + REGION_GAP
-
-    def spines(self):
+    def spines(self, ports):
         """One labelled met4 spine a net, left of the regions, joined to the net's stubs."""
         nets = list(dict.fromkeys(net for net, _, _ in self.stubs))
-        place = {net: snap(-SPINE_GAP - 0.2 - n * TRACK) for n, net in enumerate(nets)}
+        unused = [net for net in ports if net not in nets]
+        place = {net: snap(-SPINE_GAP - 0.2 - n * TRACK) for n, net in enumerate(nets + unused)}
         for net, x, y in self.stubs:
             sx = place[net]
             self.cell.box("m3", sx - 0.2, y - 0.2, x + 0.2, y + 0.2)
             self.cell.square("via3", sx, y, 0.2)
         for net, sx in place.items():
             ys = [y for each, _, y in self.stubs if each == net]
-            low, high = min(ys) - 0.3, max(ys) + 0.3
+            # a port that no region uses (phi2d_b) still gets its pin
+            low, high = (min(ys) - 0.3, max(ys) + 0.3) if ys else (0.0, 2.0)
             self.cell.box("m4", sx - 0.2, low, sx + 0.2, high)
             self.cell.cell.shapes(self.layout.layer(*L["m4.label"])).insert(db.DText(net, sx, (low + high) / 2))
 
 
 def build(layout):
-    """The core: the capacitor array at the bottom, then the DAC switch row (reserved), the switches beside the
-    two input switches, and OTA1. The array's DAC plates end on labelled spines for the DAC switches."""
+    """The core: the capacitor array at the bottom, then the DAC switches with the sel inverters, the switches
+    beside the two input switches, and OTA1."""
     parts = {}
     cells = {name: make(layout, parts) for name, make in REGIONS.items()}
     core = Core(layout)
     core.row([(cells["capacitor_array"], {})], above=True)
-    core.reserve(cells["capacitor_array"].bbox().width(), DAC_ROW_HEIGHT)
+    core.row([(cells["dac_switches"], {})])
     core.row([(cells["switches"], {})] + [(cells["bootstrap_switch"], BOOTSTRAP_NETS[side]) for side in "pn"])
     core.row([(cells["ota1"], OTA_NETS)])
-    core.spines()
+    core.spines(INTEGRATOR_PORTS)
     return core.cell, cells
 
 
