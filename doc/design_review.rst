@@ -114,3 +114,83 @@ means the covering bench is in ``signoff run`` today. Later parts are listed in
      - Drive u - v of +457 and -457 mV so that x1 moves between -1 and +1 step, and
        take the final value from a run with phi2 stretched.
      - settling deck (runs now)
+
+The first circuit was then reviewed by one reviewer who had no part in it (R3 to R7),
+and its revised switch drive by another (R8 to R10). The table below keeps their cases,
+the fix that went in and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3
+     - The boosters lifted a capacitor precharged to vdd by vdd, so on the top's real
+       gate load of about 0.1 pF the boosted phases reached 3.6 to 3.7 V at ff_cold and
+       thin-oxide switches saw up to 3.2 V.
+     - high
+     - The boosters share a precharged 1.6 pF with their load and then lift its bottom
+       plate to vcm, so the level is r (vcm + vdd) with r of 0.93 to 0.94. The DAC's
+       plate-to-reference switch is a transmission gate (R8) and the summers' u samplers
+       have their own bootstrap (R10).
+     - gate_overstress and boost_level in the settling bench, and the same two rows of
+       the modulator bench, at every corner (run now; signoff/pending lists what still
+       misses)
+   * - R4
+     - The first integrator's offset was measured nowhere, and by hand it was about
+       20 mV sigma referred to the input, near the -3 dBFS headroom.
+     - medium
+     - Measured as offset_mv in each settling run: 16.8 mV sigma over 30 ss_hot samples.
+       An ideal loop keeps its SQNR to about 150 mV of offset, so no change. Its 3 sigma
+       of both signs is a case of the model.
+     - settling bench at ss_hot with 30 samples (run now, and in make mc), the model's
+       cases (later)
+   * - R5
+     - The quantizer bench drove u through plain switches with no Cs1 or DAC on the node,
+       and x1 and x2 through 100 ohm, so its trip figures were the bench's own.
+     - medium
+     - The bench drives the input through the real integrator1, with its bootstrapped
+       switches, Cs1 and the DAC, and takes x1 and x2 from both OTAs in hold.
+     - quantizer bench at every corner and in its 30 ss_hot samples (run now)
+   * - R6
+     - A DWA pointer of zero held sel at zero for good, and two hot bits selected the
+       union of two rotations.
+     - medium
+     - The ring reloads one-hot at the next phi1 edge whenever it is not one-hot.
+     - directed cases in dwa_bench (later, listed in signoff/pending)
+   * - R7
+     - ota1, ota2 and settling loaded x1 and x2 with 1 pF stand-ins, and power left out
+       the charge drawn from vcm.
+     - low
+     - The three benches load with the quantizer cell, and power_mw counts vcm.
+     - ota1, ota2, settling and modulator benches (run now)
+   * - R8
+     - A DAC transmission gate on plain phi2d delivers its charge 0.6 to 1.7 ns before
+       Cs1's, so x1 first moves by about 0.5 V a side at k = 8.
+     - medium
+     - The gate closes on a logic copy of phi2d_boost, sensed through a low-threshold
+       NMOS whose gate is at vdd, ANDed with phi2d. It closes 0.2 to 1.2 ns after
+       phi2d_boost crosses vdd/2, before up is halfway to vcm, which is looser than the
+       0.1 ns asked. x1 peaks at 244 mV differential at ss_cold against 228 mV at the
+       end of the integration.
+     - settling bench, x1_peak_mv beside the +457 and -457 mV steps, at every corner
+       (run now)
+   * - R9
+     - A bootstrapped level of vcm + r vdd must keep r between about 0.88 and 0.95, and
+       sized for the switch bench's 0.5 pF instead of the top's load r falls to 0.78.
+     - medium
+     - Cb sized for the load counted from the netlists (42 and 40 um of 0.15 um gates),
+       the switch bench loaded with it, and the lowest level printed as a row.
+     - boost_level rows in the settling and modulator benches, make switches (run now)
+   * - R10
+     - Released with the shared boosted phase, the summers' u bootstrap drew about
+       27 fC from up at Cs1's sampling instant, or landed on a floating up during the
+       decision.
+     - medium
+     - One bootstrap a side, released with phi1d after phi1's fall, whose pull-downs wait
+       until its gate is down. The comparators' strobe waits until both gates are down.
+     - quantizer bench with its real drive (run now), the model's -3 dBFS run (later)

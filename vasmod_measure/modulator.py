@@ -28,9 +28,10 @@ UPPER_CELLS = ["integrator1", "integrator2", "quantizer", "vasmod"]
 BOOSTED_PHASES = (("xdut.phi1d_boost", "xdut.phi1d"), ("xdut.phi2d_boost", "xdut.phi2d"))
 # the summers' u samplers, gated by the quantizer's own bootstraps
 BOOTSTRAPPED_GATES = ("xdut.xquantizer.gate_up", "xdut.xquantizer.gate_un")
-# Looser than the configuration's reltol = 1e-4, at about a third of its CPU time a clock. The
-# design notes compare the two on the same deck.
-TOLERANCE = ".option reltol=1e-3"
+# Looser than the configuration's reltol = 1e-4, at about half its CPU time a clock. Gear's
+# method, because the trapezoidal rule at 1e-3 rang the booster's logic nodes 0.4 V past the
+# rails, which the gate stress figure read as overstress. The design notes compare the runs.
+TOLERANCE = ".option reltol=1e-3 method=gear"
 
 
 class MeasurementError(Exception):

@@ -26,10 +26,12 @@ The project needs ngspice 45 with its Icarus cosimulation library (ivlng), Icaru
 | `make typ` | the whole modulator on transistors at the typical corner, 288 clocks at +0.25 FS DC with the DWA logic cosimulated; prints the mean code and its error |
 | `make test` | the measurement code's tests (`python3 -m pytest -q tests`), as CI runs them |
 | `make corners` | every bench at every corner of the lock, without mismatch |
-| `make mc` | settling and quantizer with 30 fixed-seed mismatch samples at ss_hot |
+| `make mc` | settling and quantizer with 30 fixed-seed mismatch samples at ss_hot, which also gives the first integrator's input-referred offset, then the whole modulator on four fixed-seed samples at ss_hot (1.62 V) |
+| `make crossings` | each block's shortest bench at ss_cold and at the crossings of the ranges that no corner holds (sweeps/crossings.toml), outside CI |
 | `make switches` | on-resistance of the bootstrapped and boosted switches from 0.4 to 1.4 V |
 | `make signoff` | `signoff run signoff/vasmod.toml`, as CI runs it |
-| `make layout`, `make extract`, `make model`, `make sndr`, `make datasheet` | not built yet; each stops with a message, and signoff/pending lists them |
+| `make layout` | draws the first-integrator core to build/layout/integrator1.gds with layout/integrator1.py ($PYTHON_EXE, which has the klayout module) |
+| `make extract`, `make model`, `make sndr`, `make datasheet` | not built yet; each stops with a message, and signoff/pending lists them |
 
 CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending, the one list of what is not met or not built.
 
@@ -54,17 +56,17 @@ The DWA logic (rtl/dwa.sv, with rst_n and dwa_en) sits beside the analog top `va
 | Block | File | Contents |
 |---|---|---|
 | bias | cells/bias.spice | cascode NMOS mirrors from ibias, vcmi of about 0.3 V from a poly resistor |
-| clockgen | cells/clockgen.spice | non-overlapping phases from taps of one delay line, delayed falling edges, two clock boosters, comparator strobe |
+| clockgen | cells/clockgen.spice | non-overlapping phases from taps of one delay line, delayed falling edges, two clock boosters bootstrapped from vcm, comparator strobe |
 | bootstrap_switch | cells/bootstrap_switch.spice | input sampling switch with its gate at the input plus vdd |
 | ota1, ota2 | cells/ota1.spice, cells/ota2.spice | fully differential two-stage Miller OTAs, PMOS input folded into NMOS cascodes, switched-capacitor CMFB sensing on the integrating capacitors' side |
-| integrator1 | cells/integrator1.spice | Cs1 = Ci1 = 560 fF, nine 80 fF DAC units per side, input and reference switches, OTA1 |
+| integrator1 | cells/integrator1.spice | Cs1 = Ci1 = 560 fF, nine 80 fF DAC units per side joined to their references through transmission gates, input and reference switches, OTA1 |
 | integrator2 | cells/integrator2.spice | Cs2 = Ci2 = 100 fF, OTA2 |
 | comparator | cells/comparator.spice | StrongARM latch with NMOS inputs and a NAND SR latch |
-| quantizer | cells/quantizer.spice | seven passive summing networks of 20 fF units with equal threshold capacitance, seven comparators |
+| quantizer | cells/quantizer.spice | seven passive summing networks of 20 fF units with equal threshold capacitance, one bootstrap a side for their u samplers, seven comparators |
 | vasmod | cells/vasmod.spice | the analog top |
 | dwa | rtl/dwa.sv | one-hot pointer ring, one AND-OR level from therm to sel, reset released on the second phi1 edge |
 
-Every switch is kept away from mid-rail or has its gate boosted, because no kit switch conducts near 0.9 V at 1.62 V and -40 C. The OTAs' inputs sit at vcmi = 0.3 V behind plain NMOS switches, the input is sampled through bootstrapped switches, switches at nodes near vcm take a boosted phase of about vcm + vdd, and the summers' top plates reset to vdd. The review of the plan and the cases that changed it are in doc/design_review.rst, and the failures met while designing in doc/design-notes.md.
+Every switch is kept away from mid-rail or has its gate boosted, because no kit switch conducts near 0.9 V at 1.62 V and -40 C. The OTAs' inputs sit at vcmi = 0.3 V behind plain NMOS switches, the input is sampled through bootstrapped switches, switches at nodes near vcm take a boosted phase of about 0.94 (vcm + vdd), sized so that a switch at 0.7 V sees at most vdd + 0.1 V from gate to source, and the summers' top plates reset to vdd. The review of the plan and the cases that changed it are in doc/design_review.rst, and the failures met while designing in doc/design-notes.md.
 
 ## Results
 

@@ -66,6 +66,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 A change of 0.0011 FS is one code step in the sum over 256 clocks, the least that the mean can move. The code sequences part after the first tens of clocks in both loose runs, as a loop with a quantizer does from any small difference. chgtol widened the spread of codes and the swing of x1, so the whole-circuit bench takes reltol = 1e-3 alone, in its own deck.
 
+**The trapezoidal rule rang at reltol = 1e-3.** The whole-circuit bench at 1e-3 with the new boosters read a gate stress of 0.32 to 0.48 V over vdd at tt, ss_hot and ss_cold, on logic nodes of a booster that swung to -0.37 V. In 41-clock copies of the tt deck (schematic, run by hand in ngspice), the same nodes stayed within the rails at 1e-4, where the worst device read 0.092 V over vdd after the first clock, and with Gear's method at 1e-3, 0.088 V. A damping of xmu = 0.45 left 0.16 V. The bench therefore runs Gear's method at 1e-3, at 6.9 s a clock on a loaded machine against 4.1 s for the trapezoidal rule at 1e-3 and 10.8 s at 1e-4.
+
+**The settling bench keeps reltol = 1e-4.** At 1e-3 its settling error read 0.027% at tt and 0.048% at ff_cold against 0.0024% and 0.0004% at 1e-4 on the same deck, more than the 0.01 percentage points allowed.
+
 **Interpolated rawfiles had duplicate rows.** With .option interp and the XSPICE bridges, ngspice wrote rows whose times went backwards and a point count that disagreed with the data. The modulator bench writes every timepoint instead, and the reader refuses a data section whose size disagrees with its header.
 
 **The whole-circuit run was slow.** At about 1,300 timepoints a clock and 730 transistors, one clock of the whole circuit cost about 10 s of CPU, so a 288-clock corner took well over an hour where the plan budgeted 5 to 15 minutes, and CI's 60-minute limit stopped all four corners. The timepoints gathered in the 8 ns after each clock edge. A trial that shortened the clock generator's delay line from 23 stages to 11 cut only 9% of them. The cause lay in ngspice. Once a deck holds an XSPICE device, ngspice lowers trtol from 7 to 1 unless the control variable xtrtol is set. The bridges to the DWA logic therefore halved every step, and .option trtol had no effect. In an 8-clock copy of the modulator bench's deck at tt (schematic, run by hand in ngspice with the run folder of `signoff sim signoff/vasmod.toml modulator --corner tt`), `set xtrtol=7` cut the run from 128 s to 56 s, with the same seven codes and x1 within 11 mV. KLU was tried in the same copy and dropped, because it sent the run to different codes.
@@ -85,6 +89,16 @@ A change of 0.0011 FS is one code step in the sum over 256 clocks, the least tha
 **Device bypass and a looser reltol made decisions disagree.** The quantizer bench first ran with reltol = 1e-3 and bypass = 1 to save time. In two of the 30 ss_hot samples a comparator then read 0 at 1 mV above the trip point that its own search had just found, and those samples gave no delay. A separate trial had bypass alone make decisions within 1 mV of a trip disagree. The bench now keeps the configuration's reltol = 1e-4, has no bypass, and sets xtrtol = 7 as the whole-circuit bench does. In the CI run of 29f65c2 (`signoff run`, schematic) with these settings both samples measured, sample 2 at 0.26 steps and 2.78 ns and sample 5 at 0.23 steps and 2.74 ns.
 
 **Larger threshold drivers moved the trips outward.** Reference inverters of 4 and 2 um in place of 1 and 0.5 um were tried against the comparators' kickback on the threshold nodes. In `signoff sim signoff/vasmod.toml quantizer --corner tt --samples 0` (schematic) the outer trips moved 4 to 6% outward and the largest offset rose from 0.077 to 0.131 steps, while the first three ss_hot samples (`--corner ss_hot --samples 3`) read 0.14 to 0.19 steps against 0.14 to 0.26. They were not taken.
+
+**The summers' u samplers needed a bootstrap of their own.** On the shared boosted phase, a sampler at u = 0.5 V would see about 2.2 V from gate to source at ff_cold, and the shared bootstrap's bottom-plate pull-down drew charge from up as it let go. Each side now has its own bootstrap, released with phi1d after phi1's fall, whose pull-downs wait until a cascoded copy of its gate reads low, and the comparators' strobe waits until both gates are down. The decision comes 0.5 to 1 ns later, and at ss_hot the delay figure rose from 2.76 to 3.80 ns against the 5 ns limit.
+
+**A bootstrap's floating bottom plate fell below vss.** The top plate charged the gate while the bottom plate floated, and it fell to -0.47 V, 0.48 V over vdd on two devices. The bottom plate now stays at vss until the gate is up, and the precharge gate's pull-down lets go before the bootstrap starts, which had drained the boost capacitor.
+
+**The threshold swing lifted floating top plates over vdd.** Switched at phi2d's fall while the bottom plates floated until phi1d, the threshold nodes lifted a top plate of an outer network to 1.98 V at ss_hot, where it leaked and moved the outer trips 32 mV inward. A set-reset latch now switches them once phi1d_boost is up and back at phi2d.
+
+**Kickback on the threshold nodes moves the outer trips inward.** With the real drive, the comparators' kickback reaches the threshold nodes, and the PMOS-driven and NMOS-driven sides give way unequally. On comparator 0 alone at ss_hot the trip moved by 27.1 mV with no hold, 5.9 mV with 100 fF on each node, 8.6 mV with 200 fF and 8.6 mV with drivers of 4 and 2 um. With 100 fF, `signoff sim signoff/vasmod.toml quantizer --corner C --samples 0` (schematic, commit 54b8380) read outer trip errors of 0.025 steps at ss_hot, 0.10 at ss_cold, and beyond the 32 mV search window (0.14 steps) at tt and ff_cold. With 300 fF they read 0.087, over 0.14, 0.039 and 0.067 steps. The cause is not removed yet.
+
+**A looser tolerance changed the quantizer's figures.** With reltol = 1e-3 the delays moved by up to 0.25 ns and an outer trip went to the window's edge. With 3e-4 a sample took 7 minutes against 9.8 and one trip of ss_hot sample 2 moved by 0.27 mV, over the 0.25 mV allowed. The bench keeps the configuration's 1e-4, at 9 to 10 minutes of one core a sample with the real drive, three times the 3 minutes budgeted.
 
 ## Layout
 
