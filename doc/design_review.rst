@@ -194,3 +194,55 @@ the fix that went in and the run that covers it.
      - One bootstrap a side, released with phi1d after phi1's fall, whose pull-downs wait
        until its gate is down. The comparators' strobe waits until both gates are down.
      - quantizer bench with its real drive (run now), the model's -3 dBFS run (later)
+
+The quantizer's change for R5 and R10 (its own u bootstraps, a comparator clock held until
+their gates are down, a latch that switches the threshold nodes, and hold capacitors on
+them) was reviewed by a reviewer who had no part in it and saw only the specification and
+the changed cells with a short description of the change. The reviewer ran decks of the clock generator, the quantizer and the
+input switch at ss_cold, ss_hot and ff_cold, and the settling bench at ff_cold and ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - At the start of phi2 the top plates are reset while their bottom plates float and
+       the comparators recharge, so they rise to 2.19 V at ff_cold, vdd + 0.21 V on the
+       reset PMOS; the latch nodes reach vdd + 0.12 V.
+     - high
+     - Proposed: reset the top plates after the bottom plates are driven and after the
+       comparators' reset. Not built yet.
+     - gate_overstress in the settling bench (run now, unmet, in signoff/pending)
+   * - Q2
+     - The settling bench's window took a comparator on the clock generator's strobe, but
+       the quantizer's comparators decide 0.55 ns later at ff_cold, which leaves no
+       margin.
+     - high
+     - The bench now adds the quantizer's own delay of its comparator clock, measured in
+       the same run. The gating chain is to be made faster. Not built yet.
+     - window in the settling bench (run now, unmet at ff_cold, in signoff/pending)
+   * - Q3
+     - The threshold latch's node held_b undershoots to -0.14 V at ss_cold, vdd + 0.14 V
+       on its driver.
+     - medium
+     - 4 fF on held and held_b, which the reviewer's deck showed at vdd + 0.099 V.
+       Not built yet.
+     - gate_overstress in the settling bench (run now)
+   * - Q4
+     - The gated clock comes 1.22 to 1.28 ns after the strobe at the slow corners, so at
+       ss_hot a comparator decides 1 mV in about 4 ns of the 5 ns allowed.
+     - low
+     - The same faster gating as Q2.
+     - quantizer bench, delay_ns in the ss_hot samples (run now)
+   * - Q5
+     - The summers' x1 and x2 samplers stay on phi1d_boost, so an integrator output below
+       about 0.8 V at ss_hot puts vdd + 0.15 V on them.
+     - low
+     - Show the x swing with these devices in the whole circuit's overstress scope, or
+       bootstrap them too.
+     - modulator_gate_overstress in the modulator bench (run now)

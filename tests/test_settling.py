@@ -17,6 +17,7 @@ STEP = 0.457  # x1 moves between -1 and +1 step
 # Known timing of the synthetic phases, in ns from the clock edges.
 D, G1, G2 = 3.5, 4.5, 0.5
 STROBE_LAG, COMPARATOR = 0.2, 1.2
+GATING = 0.6  # the quantizer's own comparator clock after the strobe
 SEL_LAG, SEL_A, SEL_B, REFERENCE = 1.0, 0.1, 0.05, 0.05
 BOOST1, BOOST2 = 2.5, 2.45  # boosted plateaus, V
 
@@ -47,6 +48,7 @@ def synthetic(low_ns, taus_ns, clocks=4, tail_ns=13, swap=False, overlap=False, 
     phi2 = [(-1, TCLK + (D - G2) * ns)] + [(s, r + (D - G2) * ns) for s, r in zip(phi2_start, rises[1:])]
     phi2d = [(-1, TCLK + D * ns)] + [(s + 0.5 * ns, r + D * ns) for s, r in zip(phi2_start, rises[1:])]
     strobe = [(f + STROBE_LAG * ns, f + (G1 - 0.3) * ns) for f in falls]
+    decide = [(f + (STROBE_LAG + GATING) * ns, f + (G1 - 0.3) * ns) for f in falls]
     decisions = [f + (STROBE_LAG + COMPARATOR) * ns for f in falls]
     q_intervals = [(decisions[n], decisions[n + 1]) for n in range(0, clocks, 2)] if q_moves else [(-1, stop + 1)]
     code = [n % 2 for n in range(clocks + 1)]  # sel3: k = 6 in odd integrations
@@ -56,7 +58,8 @@ def synthetic(low_ns, taus_ns, clocks=4, tail_ns=13, swap=False, overlap=False, 
     vectors = {"phi1": pulses(time, phi1), "phi2": pulses(time, phi2), "phi2d": pulses(time, phi2d),
                "phi1d": pulses(time, phi1d), "phi1d_boost": pulses(time, phi1d) * BOOST1 / VDD,
                "phi2d_boost": pulses(time, phi2d) * BOOST2 / VDD,
-               "strobe": pulses(time, strobe), "q": pulses(time, q_intervals), "sel3": pulses(time, sel3)}
+               "strobe": pulses(time, strobe), "xquantizer.decide": pulses(time, decide),
+               "q": pulses(time, q_intervals), "sel3": pulses(time, sel3)}
     # reference nodes: the positive unit follows sel_b, the negative unit sel_a, each a little later
     for unit, lag, selected_high in (("xint.xdac_p3", SEL_B + REFERENCE, True), ("xint.xdac_n3", SEL_A + REFERENCE, False)):
         shifted = pulses(time, [(a + lag * ns, b + lag * ns) for a, b in sel3]) / VDD
@@ -135,8 +138,15 @@ def test_window(tmp_path):
     result = figures(tmp_path)
     assert result["comparator_ns"] == pytest.approx(COMPARATOR, abs=0.02)
     assert result["dac_driver_ns"] == pytest.approx(SEL_A + REFERENCE, abs=0.02)
-    expected = G1 - STROBE_LAG - COMPARATOR - settling.DWA_NS - SEL_A - REFERENCE
+    assert result["strobe_gating_ns"] == pytest.approx(GATING, abs=0.02)
+    expected = G1 - STROBE_LAG - COMPARATOR - GATING - settling.DWA_NS - SEL_A - REFERENCE
     assert result["window_margin_ns"] == pytest.approx(expected, abs=0.03)
+
+
+def test_window_without_the_quantizer_clock_fails(tmp_path):
+    write_runs(tmp_path, synthetic(25, (1, 1, 4, 4)), synthetic(75, (1, 1, 1, 1)), drop="xquantizer.decide")
+    with pytest.raises(MeasurementError, match="xquantizer.decide"):
+        measure(*load(tmp_path))
 
 
 def test_fast_settling_passes(tmp_path):

@@ -5,7 +5,9 @@ run and the same four clocks with stretched low times, whose phi2 lasts until x1
 settled. The error of an integration is x1 20 ns after phi2 rises in the clocked run,
 less the value x1 settles to in the stretched run, over the step that the stretched run
 takes. The two measured integrations step x1 up and down by about 457 mV, and x1's
-largest excursion in them is printed beside the steps.
+largest excursion in them is printed beside the steps. The window from phi1's fall to
+phi2's rise must hold the bench comparator's decision at 1 mV, the quantizer's own delay
+of its comparator clock after the strobe, the DWA logic and the DAC's reference drivers.
 """
 
 import os
@@ -29,6 +31,7 @@ SETTLE_NS = 20.0
 SETTLED_PCT = 0.5
 DWA_NS = 1.5  # therm to sel, the flow's set_max_delay
 REFERENCE_HIGH, REFERENCE_LOW = 1.3, 0.5  # vrefp, vrefn
+QUANTIZER_CLOCK = "xquantizer.decide"
 MIN_STEP = 0.05  # V; a smaller step means the deck did not move x1
 QUIET_PCT = 0.01  # x1 drift over the last 20 ns of a stretched phi2, share of the step
 
@@ -206,6 +209,20 @@ def comparator_delays(run, indices=DECISIONS, every=True):
     return found
 
 
+def strobe_gating(run, indices=DECISIONS):
+    """Per clock: from the clock generator's strobe to the quantizer's own comparator clock, in s.
+
+    The quantizer holds its comparators' clock until its u samplers' gates are down, so its
+    decision comes this much later than the bench comparator's, which the strobe clocks."""
+    strobe_rise, decide_rise = run.edges("strobe", True), run.edges(QUANTIZER_CLOCK, True)
+    found = {}
+    for index in indices:
+        _, phi1_fall, phi2_rise, _, _ = run.phase(index)
+        strobe = first_after(strobe_rise, phi1_fall - 1e-12, phi2_rise, f"strobe rise in clock {index}")
+        found[index] = first_after(decide_rise, strobe, phi2_rise, f"quantizer clock rise in clock {index}") - strobe
+    return found
+
+
 def dac_driver_delay(run, indices=DECISIONS):
     """From an edge of the sel port to the slower DAC unit's reference node crossing mid-reference, in s.
 
@@ -234,11 +251,13 @@ def measure(clocked, stretched, sample=False):
     delays = comparator_delays(clocked, every=not sample)
     if delays:
         dac = dac_driver_delay(clocked)
+        gating = strobe_gating(clocked, tuple(delays))
         margins = []
         for index, (from_phi1, _) in delays.items():
             _, phi1_fall, phi2_rise, _, _ = clocked.phase(index)
-            margins.append((phi2_rise - phi1_fall) - from_phi1 - DWA_NS * 1e-9 - dac)
+            margins.append((phi2_rise - phi1_fall) - from_phi1 - gating[index] - DWA_NS * 1e-9 - dac)
         figures["comparator_ns"] = max(strobe for _, strobe in delays.values()) * 1e9
+        figures["strobe_gating_ns"] = max(gating.values()) * 1e9
         figures["dac_driver_ns"] = dac * 1e9
         figures["window_margin_ns"] = min(margins) * 1e9
     figures["step_down_mv"], figures["step_up_mv"] = (step * 1e3 for step in sorted(steps))

@@ -100,6 +100,8 @@ A change of 0.0011 FS is one code step in the sum over 256 clocks, the least tha
 
 **A looser tolerance changed the quantizer's figures.** With reltol = 1e-3 the delays moved by up to 0.25 ns and an outer trip went to the window's edge. With 3e-4 a sample took 7 minutes against 9.8 and one trip of ss_hot sample 2 moved by 0.27 mV, over the 0.25 mV allowed. The bench keeps the configuration's 1e-4, at 9 to 10 minutes of one core a sample with the real drive, three times the 3 minutes budgeted.
 
+**The window left out the quantizer's gated comparator clock.** The settling bench timed its own comparator on the clock generator's strobe, but the quantizer now holds its comparators' clock until the u samplers' gates are down. The bench now adds that delay, measured on the quantizer's clock in the same run, and the margin at ff_cold fell from +0.24 to -0.33 ns, with the gating 0.57 ns there and 0.82 to 1.27 ns at the other corners (`signoff sim signoff/vasmod.toml settling --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, schematic, commit e5bcaf3, remeasured from its rawfiles).
+
 ## Layout
 
 **Via landings under the minimum area.** Where a met2 track met a met4 spine, the met3 landing was 0.4 by 0.4 um, under the 0.24 um^2 minimum (met3.6), which gave 162 errors in Magic and 54 in the kit's KLayout deck. The spines are 0.7 um apart, so the landing stays 0.4 um wide and is now 0.62 um long.
