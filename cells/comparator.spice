@@ -23,6 +23,11 @@ xreset_lp latch_p strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xreset_ln latch_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched
 xreset_ip integrate_p strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears the memory of the last decision
 xreset_in integrate_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched
+* Without an equalizer, the low latch node's late fast rise coupled through the
+* cross-coupled gates into the high one, held by its reset alone, 0.12 V over vdd.
+* The equalizer is minimum size, because its gate's kick at the strobe's rise adds to the
+* resets' and lifts both floating latch nodes. At 1 um they rose 0.1 V over vdd.
+xequalize latch_p strobe latch_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shares the high node's charge with the low one as reset starts
 
 * buffers
 * Both buffers see the same load in reset whatever the SR latch holds, so the held decision

@@ -190,8 +190,12 @@ xcref_n2 top_n ref_n2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcref_n3 top_n ref_n3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * top plates to vdd in phi2
-xreset_p top_p phi2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, little charge on release, 2 ns into 0.6 pF
-xreset_n top_n phi2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched
+* While the bottom plates float, a top plate carries little more than the comparator's
+* gate, so the comparator's reset, whose integrating nodes rise to vdd just as this reset
+* starts, lifts it by most of a volt. A 1 um reset let it reach vdd + 0.2 V at ff_cold,
+* and 4 um vdd + 0.11 V.
+xreset_p top_p phi2_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; holds the top plate within 0.06 V of vdd against the comparator's reset, and releases while the bottom plates hold 0.6 pF
+xreset_n top_n phi2_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; matched
 
 cwire_top_p top_p vss 10f ; wire estimate across 24 units
 cwire_top_n top_n vss 10f ; wire estimate across 24 units
@@ -249,7 +253,8 @@ cwire_boot_bottom boot_bottom vss 4f ; wire estimate
 cwire_top_gate top_gate vss 6f ; against the kick of its drivers' edges, which lifted it over vdd + 0.1 V
 cwire_gate_copy gate_copy vss 1f ; wire estimate
 cwire_release_b release_b vss 3f ; against the kick of phi_b, which took it below vss
-cwire_charge_gate charge_gate vss 3f ; against the kick of charge_release, which took it below vss
+cwire_charge_gate charge_gate vss 6f ; against the kick of charge_release, which took it 0.05 V below vss just as start lifted the top plate 0.04 V over vdd
+cwire_start start vss 3f ; slows the start edge, whose kick through xtop_start lifted both plates
 
 .ends quantizer_bootstrap
 
@@ -289,6 +294,7 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series pair
 xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; same
+cwire_mid mid vss 2f ; against the kick of a's edge, which lifted it 0.09 V over vdd while y fell
 cwire_y y vss 1f ; wire estimate
 .ends quantizer_nor
 
@@ -300,8 +306,13 @@ xboost_keep boost_copy vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 
 cwire_boost_copy boost_copy vss 1f ; wire estimate
 xboost_b boost_copy boost_b vdd vss quantizer_inverter
 xset boost_b set vdd vss quantizer_inverter
+cwire_set set vss 3f ; against the kick of its input's edge, which lifted it 0.08 V over vdd
 xlatch_q reset held_b held vdd vss quantizer_nor
 xlatch_qb set held held_b vdd vss quantizer_nor
+* The latch nodes drive minimum inverters only, and the edges of phi2d and of set on the
+* NOR inputs kicked them 0.1 V past the rails.
+cwire_held held vss 4f ; against the input edges' kick
+cwire_held_b held_b vss 4f ; same
 * drivers for 24 reference inverters, about 70 fF
 xdrive_b1 held drive_b vdd vss quantizer_inverter
 xdrive_bn trial drive_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 70 fF in about 0.1 ns
