@@ -215,7 +215,7 @@ xboot boot_top boot_bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 300 fF, about 
 xcharge vdd charge_gate boot_top boot_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; recharges in about 1 ns
 * The bottom plate stays at vss until the gate is up. Released at phi's rise, it floats
 * while the top plate charges the gate and falls below vss.
-xbottom_low boot_bottom gate_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds the bottom plate within 0.1 V of vss while the top plate charges the gate
+xbottom_low boot_bottom gate_low vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; holds the bottom plate within 0.05 V of vss while the top plate charges the gate; at 2 um it fell 0.08 V below
 
 * The precharge gate follows the top plate while the gate is up, and falls to the bottom
 * plate, never below it. Gated by gate, it would see the whole boosted top plate while
