@@ -215,9 +215,10 @@ input switch at ss_cold, ss_hot and ff_cold, and the settling bench at ff_cold a
        the comparators recharge, so they rise to 2.19 V at ff_cold, vdd + 0.21 V on the
        reset PMOS; the latch nodes reach vdd + 0.12 V.
      - high
-     - Proposed: reset the top plates after the bottom plates are driven and after the
-       comparators' reset. Not built yet.
-     - gate_overstress in the settling bench (run now, unmet, in signoff/pending)
+     - The top-plate reset PMOS is 8 um instead of 1 um, which holds the plates within
+       vdd + 0.065 V, and a minimum equalizer joins the latch nodes in reset. The
+       reviewer's reordering of the resets was not needed.
+     - gate_overstress in the settling bench (run now)
    * - Q2
      - The settling bench's window took a comparator on the clock generator's strobe, but
        the quantizer's comparators decide 0.55 ns later at ff_cold, which leaves no
@@ -230,8 +231,7 @@ input switch at ss_cold, ss_hot and ff_cold, and the settling bench at ff_cold a
      - The threshold latch's node held_b undershoots to -0.14 V at ss_cold, vdd + 0.14 V
        on its driver.
      - medium
-     - 4 fF on held and held_b, which the reviewer's deck showed at vdd + 0.099 V.
-       Not built yet.
+     - 4 fF on held and held_b, 3 fF on set and 2 fF inside the NOR.
      - gate_overstress in the settling bench (run now)
    * - Q4
      - The gated clock comes 1.22 to 1.28 ns after the strobe at the slow corners, so at

@@ -100,6 +100,12 @@ A change of 0.0011 FS is one code step in the sum over 256 clocks, the least tha
 
 **A looser tolerance changed the quantizer's figures.** With reltol = 1e-3 the delays moved by up to 0.25 ns and an outer trip went to the window's edge. With 3e-4 a sample took 7 minutes against 9.8 and one trip of ss_hot sample 2 moved by 0.27 mV, over the 0.25 mV allowed. The bench keeps the configuration's 1e-4, at 9 to 10 minutes of one core a sample with the real drive, three times the 3 minutes budgeted.
 
+**The summers' top plates rose over vdd at reset.** While the bottom plates float in the decision, a top plate carries little more than its comparator's input gate, so the comparator's integrating nodes move the whole network by about 1 V, down at the strobe and up again as its reset starts, just as the top-plate reset turns on. Against a 1 um reset PMOS the plates reached vdd + 0.20 V at ff_cold. The reset is now 8 um, which holds them within vdd + 0.065 V. A faster comparator reset made it worse (0.153 V), and 8 um also brought the outer trips at tt back inside the search window.
+
+**The comparator's latch nodes overshot vdd at the end of reset.** The low latch node's late fast rise coupled through the cross-coupled pair into the high node, which only a 1 um reset PMOS held, up to vdd + 0.125 V. A minimum equalizer PMOS between the latch nodes, gated by the strobe, removes it. At 1 um its own gate added to the strobe's kick on both nodes (0.096 V).
+
+**Small logic nodes kicked past the rails.** Fast edges on the inputs of the threshold latch's NOR and of the bootstrap's sequencing took nodes of 1 to 3 fF 0.05 to 0.11 V past vss or vdd. They now carry 2 to 6 fF each, drawn as metal in the layout, and the bootstrap's bottom-plate hold is 4 um, because at 2 um the plate fell 0.08 V below vss while the top plate charged the gate.
+
 **The window left out the quantizer's gated comparator clock.** The settling bench timed its own comparator on the clock generator's strobe, but the quantizer now holds its comparators' clock until the u samplers' gates are down. The bench now adds that delay, measured on the quantizer's clock in the same run, and the margin at ff_cold fell from +0.24 to -0.33 ns, with the gating 0.57 ns there and 0.82 to 1.27 ns at the other corners (`signoff sim signoff/vasmod.toml settling --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, schematic, commit e5bcaf3, remeasured from its rawfiles).
 
 ## Layout
