@@ -50,7 +50,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Integrators and the whole circuit
 
-**The first integrator's offset leaves the headroom.** The settling bench takes the input-referred offset from the settled x1 of its stretched run, where u - v is -4U, +4U and -4U in turn. In `signoff sim signoff/vasmod.toml settling --corner ss_hot --samples 30` (schematic, commit 07a2fcf) it read a mean of +2.5 mV and a sigma of 16.8 mV differential, from -35.3 to +35.6 mV, so 3 sigma is about 50 mV or 0.063 of full scale. An ideal loop of the difference equations in a scratch Python script, outside the project, gave an SQNR at -3 dBFS of 62.6 dB with no offset, 62.0 to 63.2 dB at 50 mV of either sign and 61.4 to 62.1 dB at 150 mV, lost about 2 dB at 200 mV and collapsed at 300 mV, where the quantizer overloads. The offset was therefore not reduced. Its 3 sigma of both signs is a case of the model.
+**The first integrator's offset leaves the headroom.** The settling bench takes the input-referred offset from the settled x1 of its stretched run, where u - v is -4U, +4U and -4U in turn. In `signoff sim signoff/vasmod.toml settling --corner ss_hot --samples 30` (schematic, commit 07a2fcf) it read a mean of +2.5 mV and a sigma of 16.8 mV differential, from -35.3 to +35.6 mV, so 3 sigma is about 50 mV or 0.063 of full scale. An ideal loop of the difference equations in a scratch Python script, outside the project, gave an SQNR at -3 dBFS of 62.6 dB with no offset, 62.0 to 63.2 dB at 50 mV of either sign and 61.4 to 62.1 dB at 150 mV, lost about 2 dB at 200 mV and collapsed at 300 mV, where the quantizer overloads. In the CI run of commit d05a1a1, with the repaired switch drive, the same 30 samples read a sigma of 14.6 mV, from -29.0 to +25.2 mV. The offset was therefore not reduced. Its 3 sigma of both signs is a case of the model.
 
 **The DAC's gating logic cost simulation time.** Each unit first had a NAND and a NOR that gated its reference switches with phi2d, eleven transistors a unit and 198 in all. Every transistor is evaluated at every timepoint of the 288-clock run. A unit is now a reference inverter between vrefp and vrefn, driven by the sel path, and an NMOS series switch with a boosted phi2d gate, four transistors in all. sel moves only while phi2d is low, so the inverter's edges never reach the plate. The DAC levels (+7U with no unit selected, -9U with all eight) were checked on the integrator with an ideal amplifier before and after.
 
@@ -66,7 +66,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 A change of 0.0011 FS is one code step in the sum over 256 clocks, the least that the mean can move. The code sequences part after the first tens of clocks in both loose runs, as a loop with a quantizer does from any small difference. chgtol widened the spread of codes and the swing of x1, so the whole-circuit bench takes reltol = 1e-3 alone, in its own deck.
 
-**The trapezoidal rule rang at reltol = 1e-3.** The whole-circuit bench at 1e-3 with the new boosters read a gate stress of 0.32 to 0.48 V over vdd at tt, ss_hot and ss_cold, on logic nodes of a booster that swung to -0.37 V. In 41-clock copies of the tt deck (schematic, run by hand in ngspice), the same nodes stayed within the rails at 1e-4, where the worst device read 0.092 V over vdd after the first clock, and with Gear's method at 1e-3, 0.088 V. A damping of xmu = 0.45 left 0.16 V. The bench therefore runs Gear's method at 1e-3, at 6.9 s a clock on a loaded machine against 4.1 s for the trapezoidal rule at 1e-3 and 10.8 s at 1e-4.
+**The trapezoidal rule rang at reltol = 1e-3.** The whole-circuit bench at 1e-3 with the new boosters read a gate stress of 0.32 to 0.48 V over vdd at tt, ss_hot and ss_cold, on logic nodes of a booster that swung to -0.37 V. In 41-clock copies of the tt deck (schematic, run by hand in ngspice), the same nodes stayed within the rails at 1e-4, where the worst device read 0.092 V over vdd after the first clock, and with Gear's method at 1e-3, 0.088 V. A damping of xmu = 0.45 left 0.16 V. The bench therefore runs Gear's method at 1e-3. Whole 288-clock copies of the bench's tt deck (schematic, the circuit of commit e5bcaf3, run by hand in ngspice on one core of a loaded machine) compare as follows.
+
+| Tolerance | CPU a clock | Mean code | x1 | x2 | Power | Gate stress after start-up | Clocks at codes 3, 4, 5, 6 |
+|---|---|---|---|---|---|---|---|
+| reltol = 1e-4, trapezoidal | 12.0 s | 0.2500 FS | -0.250 to 0.287 V | -0.131 to 0.116 V | 3.627 mW | vdd + 0.092 V | 16, 141, 86, 13 |
+| reltol = 1e-3, Gear | 6.8 s | 0.2500 FS | -0.222 to 0.255 V | -0.122 to 0.111 V | 3.626 mW | vdd + 0.088 V | 64, 64, 96, 32 |
+
+The mean codes agree to the last code. The code sequences differ, as they do from any small change in a loop with a quantizer, and at this DC input the Gear run fell into a pattern that repeats every eight clocks. The other corners were run only at the loose tolerance.
 
 **The settling bench keeps reltol = 1e-4.** At 1e-3 its settling error read 0.027% at tt and 0.048% at ff_cold against 0.0024% and 0.0004% at 1e-4 on the same deck, more than the 0.01 percentage points allowed.
 
