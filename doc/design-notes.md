@@ -122,3 +122,18 @@ The mean codes agree to the last code. The code sequences differ, as they do fro
 **Metal stubs too near a MIM capacitor.** The top level's met3 stubs ran 1 um from the input switch's boost capacitor (capm.11 in Magic, capm.2b_a in KLayout). The stub strip now keeps 2 um from each region.
 
 **Drawn wires load the integrator far above the estimates.** A scratch extraction of the drawn core in Magic (capacitance to substrate only, outside `signoff extract`) gave 82 to 86 fF on the summing nodes, 90 to 92 fF on the sampling plates' inner nets, 98 to 99 fF on x1 and 81 to 89 fF on u, against estimates of 10 to 30 fF in the cell files. Most of it is the capacitor array's own column and row tracks. Bringing the array's ports out above it and setting the switches beside the input switches took the summing nodes down from about 102 fF and the inner nets from 108 fF. The settling rows are judged on the extracted netlist once the core is complete.
+
+## Crossings of the ranges
+
+Each block's shortest bench ran once at the crossings that no corner of the lock holds, through `make crossings` (sweeps/crossings.toml, schematic, commit 55e1ff0): slow devices at -40 C and 1.62 V (ss_cold), fast devices at 85 C and 1.62 V (ff_hot_low), slow devices with low resistors and capacitors at -40 C and 1.62 V (ss_cold_low_rc), and fast devices with high ones at -40 C and 1.98 V (ff_cold_high_rc).
+
+| Bench | ss_cold | ff_hot_low | ss_cold_low_rc | ff_cold_high_rc |
+|---|---|---|---|---|
+| ota1 gain, phase margin, common-mode phase margin | 59.1 dB, 105.1, 102.9 deg | 56.8 dB, 93.1, 101.7 deg | 58.3 dB, 95.1, 96.4 deg | 61.0 dB, 99.0, 104.6 deg |
+| ota2 phase margin, common-mode phase margin | 76.2, 101.1 deg | 74.0, 113.1 deg | 73.7, 101.8 deg | 73.9, 103.4 deg |
+| settling error | 0.0018% | 0.0017% | 0.0008% | 0.0021% |
+| window | 2.70 ns | 0.40 ns | 2.71 ns | -0.35 ns, missed |
+| gate stress over vdd | 0.092 V | 0.084 V | 0.092 V | 0.090 V |
+| lowest boosted level | 2.365 V | 2.379 V | 2.344 V | 2.748 V |
+
+Every row held except the window at ff_cold_high_rc, which misses as it does at ff_cold, for the same cause (the quantizer's gated comparator clock, listed in signoff/pending). The quantizer bench was not run at the crossings in this commit.
