@@ -77,6 +77,18 @@ The mean codes agree to the last code. The code sequences differ, as they do fro
 
 **The settling bench keeps reltol = 1e-4.** At 1e-3 its settling error read 0.027% at tt and 0.048% at ff_cold against 0.0024% and 0.0004% at 1e-4 on the same deck, more than the 0.01 percentage points allowed.
 
+A second trial, on copies of the decks of `signoff sim signoff/vasmod.toml settling` (schematic, commit 55e1ff0, each run by hand in ngspice on one core of a loaded machine), gave these figures against the bench's own run.
+
+| Setting | Run | CPU | Settling error | Window | Gate stress over vdd |
+|---|---|---|---|---|---|
+| reltol = 1e-4, the bench's | tt | 105 s | 0.0024% | 0.492 ns | 0.085 V |
+| reltol = 1e-3, Gear | tt | 72 s | 0.0029% | 0.562 ns | 0.077 V |
+| reltol = 1e-4, largest step 0.5 ns | tt | 92 s | 0.0023% | 0.502 ns | 0.082 V |
+| reltol = 3e-4, largest step 0.5 ns | ff_cold | 107 s against 148 s | 0.0015% against 0.0001% | -0.357 against -0.343 ns | 0.081 against 0.090 V |
+| reltol = 1e-3, Gear | ss_hot sample 1 | 73 s against 118 s | 0.0019% against 0.0137% | not measured in a sample | 0.078 against 0.094 V |
+
+Gear at 1e-3 moved the settling error of the mismatch sample by 0.012 percentage points, over the 0.01 allowed, and every looser setting read the gate stress 0.003 to 0.016 V lower, which a row held at 0.1 V cannot give away. The bench keeps reltol = 1e-4 and its steps.
+
 **Interpolated rawfiles had duplicate rows.** With .option interp and the XSPICE bridges, ngspice wrote rows whose times went backwards and a point count that disagreed with the data. The modulator bench writes every timepoint instead, and the reader refuses a data section whose size disagrees with its header.
 
 **The whole-circuit run was slow.** At about 1,300 timepoints a clock and 730 transistors, one clock of the whole circuit cost about 10 s of CPU, so a 288-clock corner took well over an hour where the plan budgeted 5 to 15 minutes, and CI's 60-minute limit stopped all four corners. The timepoints gathered in the 8 ns after each clock edge. A trial that shortened the clock generator's delay line from 23 stages to 11 cut only 9% of them. The cause lay in ngspice. Once a deck holds an XSPICE device, ngspice lowers trtol from 7 to 1 unless the control variable xtrtol is set. The bridges to the DWA logic therefore halved every step, and .option trtol had no effect. In an 8-clock copy of the modulator bench's deck at tt (schematic, run by hand in ngspice with the run folder of `signoff sim signoff/vasmod.toml modulator --corner tt`), `set xtrtol=7` cut the run from 128 s to 56 s, with the same seven codes and x1 within 11 mV. KLU was tried in the same copy and dropped, because it sent the run to different codes.
