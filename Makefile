@@ -36,8 +36,9 @@ signoff:
 layout:
 	$(PYTHON_EXE) layout/integrator1.py
 
-extract:
-	@echo "make $@: the first-integrator core has no configuration of its own yet (signoff/pending lists it)"; exit 1
+# its extracted netlist, capacitance only, to build/extracted/integrator1.spice
+extract: layout
+	signoff extract signoff/integrator1.toml integrator1
 
 model sndr:
 	@echo "make $@: the real-number model is not written yet (signoff/pending lists it)"; exit 1

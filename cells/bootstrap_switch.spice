@@ -74,20 +74,4 @@ XMoff off_mid hold1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
 * Turns on one gate delay after phi falls, so the bottom plate has fallen and XMtop is off
 * first. Driven from phi_b, it dragged the top plate down through XMtop, and the bottom
 * plate with it to -0.16 V.
-
-cwire_gate gate vss 5f
-* wire estimate
-cwire_top boot_top vss 4f
-* wire estimate
-cwire_bottom boot_bottom vss 4f
-* wire estimate
-cwire_top_gate top_gate vss 2f
-* wire estimate
-cwire_hold1 hold1 vss 3f
-cwire_hold2 hold2 vss 3f
-cwire_hold3 hold3 vss 3f
-cwire_hold4 hold4 vss 3f
-cwire_hold hold vss 3f
-* wire estimates; with 1 fF the chain's nodes overshot the rails by 0.15 V
-
 .ends bootstrap_switch

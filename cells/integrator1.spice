@@ -16,10 +16,6 @@ xrefp reference select_b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.5
 * low threshold because vrefp leaves only 1.3 V of gate drive at 1.62 V and -40 C
 xrefn reference select_b vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vrefn at 0.5 V gives a full volt of gate drive
-
-cwire_outer outer vss 8f
-* bottom-plate parasitic and wire estimate
-cwire_reference reference vss 2f
 .ends dac_unit
 
 * DAC connect gating. connect rises with the boosted phi2d, which resets up, so that the
@@ -53,13 +49,6 @@ xdrive_b_n connect_b connect vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 
 * 18 low-threshold PMOS gates, about 250 fF
 xdrive_b_p connect_b connect vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * twice the NMOS
-cwire_sensed sensed vss 1f
-cwire_sensed_b sensed_b vss 10f
-* wire estimate and load; with 2 fF the sensed edge pushed it 0.1 V below vss
-cwire_early_b early_b vss 2f
-cwire_connect connect vss 20f
-cwire_connect_b connect_b vss 20f
-* route across the DAC, estimate
 .ends dac_connect
 
 * Minimum inverter for the sel path
@@ -67,7 +56,6 @@ cwire_connect_b connect_b vss 20f
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=2.16 ps=2.16
 * drives one reference inverter and the next inverter
-cwire_out out vss 2f
 .ends sel_inverter
 
 .subckt integrator1 vinp vinn up un ota_outp ota_outn x1p x1n vcm vcmi vrefp vrefn
@@ -166,16 +154,4 @@ xdac_n6 sample_n sel_a6 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss da
 xdac_n7 sample_n sel_a7 connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
 xdac_n8 sample_n vdd connect connect_b phi1d_boost vcm vrefp vrefn vdd vss dac_unit
 * The fixed unit takes the same sense as a selected one, so k selected units give 2k - 7 units of U.
-
-cwire_up up vss 30f
-cwire_un un vss 30f
-* input route to the summers, estimate
-cwire_sample_p sample_p vss 15f
-cwire_sample_n sample_n vss 15f
-cwire_summing_p summing_p vss 10f
-cwire_summing_n summing_n vss 10f
-cwire_x1p x1p vss 20f
-cwire_x1n x1n vss 20f
-cwire_outp ota_outp vss 5f
-cwire_outn ota_outn vss 5f
 .ends integrator1

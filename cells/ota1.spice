@@ -71,14 +71,4 @@ xjoin_out_p swap_out_p phi1d_boost sensep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xjoin_out_n swap_out_n phi1d_boost sensen vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
 xjoin_gate_p swap_gate_p phi1d_boost cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
 xjoin_gate_n swap_gate_n phi1d_boost cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
-
-cwire_tail tail vss 5f ; wire estimate
-cwire_fold_p fold_p vss 5f ; wire estimate
-cwire_fold_n fold_n vss 5f ; wire estimate
-cwire_first_p first_p vss 5f ; wire estimate
-cwire_first_n first_n vss 5f ; wire estimate
-cwire_first_cm first_cm vss 3f ; wire estimate
-cwire_outp outp vss 10f ; wire estimate
-cwire_outn outn vss 10f ; wire estimate
-cwire_cmfb cmfb vss 5f ; wire estimate
 .ends ota1

@@ -77,7 +77,14 @@ class Run:
         try:
             return self.raw[f"v({name})"].real
         except RawfileError as error:
-            raise MeasurementError(f"{self.label}: {error}") from None
+            # An extracted block is flat, so xint.xdac_p3.reference is xint.xdac_p3_reference there.
+            instance, _, inner = name.partition(".")
+            if "." not in inner:
+                raise MeasurementError(f"{self.label}: {error}") from None
+            try:
+                return self.raw[f"v({instance}.{inner.replace('.', '_')})"].real
+            except RawfileError:
+                raise MeasurementError(f"{self.label}: {error}") from None
 
     def edges(self, name, rising):
         return crossings(self.time, self.vector(name), self.half, rising)
