@@ -1,4 +1,8 @@
+import re
+import shutil
+import subprocess
 from collections import Counter
+from pathlib import Path
 
 from layout.array_map import cap_map, cap_nets
 
@@ -46,3 +50,24 @@ def test_unit_plates():
     assert cap_nets("P8") == ("sample_p", "dac_p8_outer")
     assert cap_nets("N3") == ("sample_n", "dac_n3_outer")
     assert cap_nets("x") is None
+
+
+def test_units_match_the_schematic():
+    text = (Path(__file__).resolve().parent.parent / "cells" / "integrator1.spice").read_text()
+    counts = Counter(code.rstrip("*")[0] for row in cap_map() for code in row if code != "x")
+    assert counts["A"] == len(re.findall(r"(?m)^xcs_p\d+ sample_p up ", text))
+    assert counts["a"] == len(re.findall(r"(?m)^xcs_n\d+ sample_n un ", text))
+    assert counts["B"] == len(re.findall(r"(?m)^xci_p\d+ summing_p x1p ", text))
+    assert counts["b"] == len(re.findall(r"(?m)^xci_n\d+ summing_n x1n ", text))
+    assert counts["P"] == len(re.findall(r"(?m)^xdac_p\d+ sample_p ", text))
+    assert counts["N"] == len(re.findall(r"(?m)^xdac_n\d+ sample_n ", text))
+
+
+def test_layout_fault_applies(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    patch = root / "tests" / "faults" / "dac_unit_via_missing.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    (tmp_path / "layout").mkdir()
+    shutil.copy(root / "layout" / "integrator1.py", tmp_path / "layout")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
