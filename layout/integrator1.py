@@ -504,14 +504,8 @@ def dac_entries():
     return rows
 
 
-# The p side, vss, then the n side mirrored, so that no p net's spine runs beside an n net's.
-ARRAY_PORTS = (["up", "sample_p", "summing_p", "x1p"] + [f"dac_p{k}_outer" for k in range(9)] + ["vss"]
-               + [f"dac_n{k}_outer" for k in reversed(range(9))] + ["x1n", "summing_n", "sample_n", "un"])
-
-
-def plate_rank(net):
-    """Row tracks of the array in the spines' order, p side, vss, n side."""
-    return ARRAY_PORTS.index(net)
+ARRAY_PORTS = (["sample_p", "sample_n", "summing_p", "summing_n", "up", "un", "x1p", "x1n"]
+               + [f"dac_{side}{k}_outer" for side in "pn" for k in range(9)] + ["vss"])
 
 
 class Region:
@@ -588,7 +582,7 @@ class Region:
         plate = capm + 0.4
         # unrelated met3 keeps 1.34 um from a MIM's capm (capm.11), so 1.14 um from its plate
         clear = 1.14
-        slots = ["sample_p", "summing_p", "summing_n", "sample_n"]
+        slots = ["sample_p", "sample_n", "summing_p", "summing_n"]
         channel = 2 * clear + len(slots) * TRACK - 0.3
         codes = [["ring"] * columns for _ in range(rows)]
         for r in range(inner_rows):
@@ -601,7 +595,7 @@ class Region:
         column_users = {}
         for r in range(rows):
             y = y0 + row_channel + r * pitch_y
-            order = sorted(set(bottoms[r]), key=plate_rank)
+            order = list(dict.fromkeys(bottoms[r]))
             for c in range(columns):
                 x = x0 + channel + c * pitch_x
                 nets = cap_nets(codes[r][c])
