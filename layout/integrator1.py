@@ -359,7 +359,7 @@ SPINE_GAP = 3.0  # from the nearest spine to the first device
 REGION_GAP = 10.0  # between regions, room for the wiring that joins them
 
 OTA_PORTS = "inp inn outp outn sensep sensen vcm ibias phi1 phi1_b phi2 phi2_b phi1d_boost phi2d_boost vdd vss".split()
-# out between the supplies: beside phi it took 17 fF on un against 9 fF on up, and 18 mV of offset
+# out between the supplies: beside phi it took 17 fF from phi1d on un against 9 fF on up
 BOOTSTRAP_PORTS = "in phi_b phi vdd out vss".split()
 SWITCH_PORTS = "up un vcm vcmi sample_p sample_n summing_p summing_n phi1 phi2 phi2d_boost vss".split()
 INTEGRATOR_PORTS = ("vinp vinn up un ota_outp ota_outn x1p x1n vcm vcmi vrefp vrefn".split() + [f"sel{k}" for k in range(8)]
