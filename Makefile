@@ -33,11 +33,16 @@ signoff:
 	signoff run $(CONFIG)
 
 # the first-integrator core, drawn to build/layout/integrator1.gds
+# LVS takes the drawn cells' schematics without their wire estimates, which the drawing replaces.
+DRAWN = integrator1 ota1 bootstrap_switch
 layout:
 	$(PYTHON_EXE) layout/integrator1.py
+	mkdir -p build/layout/lvs
+	for cell in $(DRAWN); do sed '/^cwire_/d' cells/$$cell.spice > build/layout/lvs/$$cell.spice; done
 
-extract:
-	@echo "make $@: the first-integrator core has no configuration of its own yet (signoff/pending lists it)"; exit 1
+# its extracted netlist, capacitance only, to build/extracted/integrator1.spice
+extract: layout
+	signoff extract signoff/integrator1.toml integrator1
 
 model sndr:
 	@echo "make $@: the real-number model is not written yet (signoff/pending lists it)"; exit 1

@@ -135,6 +135,8 @@ Gear at 1e-3 moved the settling error of the mismatch sample by 0.012 percentage
 
 **Drawn wires load the integrator far above the estimates.** A scratch extraction of the drawn core in Magic (capacitance to substrate only, outside `signoff extract`) gave 82 to 86 fF on the summing nodes, 90 to 92 fF on the sampling plates' inner nets, 98 to 99 fF on x1 and 81 to 89 fF on u, against estimates of 10 to 30 fF in the cell files. Most of it is the capacitor array's own column and row tracks. Bringing the array's ports out above it and setting the switches beside the input switches took the summing nodes down from about 102 fF and the inner nets from 108 fF. The settling rows are judged on the extracted netlist once the core is complete.
 
+**The extracted core misses the settling bench's rows.** The settling bench was run on the extracted netlist of the complete drawing (`signoff sim signoff/vasmod.toml settling --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, with the drawn cell's layout key in a copy of the configuration, extracted, capacitance only). It read a settling error of 0.118% at tt, 0.308% at ss_cold and 0.343% at ff_cold, against 0.0024 to 0.0042% on the schematic, a lowest boosted level of 2.14 V at tt and 1.63 V at ss_cold against 2.31 V, a gate stress of vdd + 0.42 to 0.47 V on the phi1d booster's bottom-plate device, and a window of -0.66 ns at ff_cold. At ss_hot x1 had not settled by the end of the stretched phi2, so that run gave no figure. OTA1's gain and phase margins held (58.1 to 60.5 dB). The extraction holds 272 fF of wire on phi1d_boost and 171 fF on phi2d_boost, which the boosters' capacitors were not sized for, so r falls and the bottom plate is pulled further, and 206 to 244 fF on each summing and u node, where the estimates were 10 to 30 fF. The main configuration keeps the schematic until the core is drawn more compactly, with the boosted phases on short upper-metal runs, and the boosters are sized for the load that remains.
+
 ## Crossings of the ranges
 
 Each block's shortest bench ran once at the crossings that no corner of the lock holds, through `make crossings` (sweeps/crossings.toml, schematic, commit 55e1ff0): slow devices at -40 C and 1.62 V (ss_cold), fast devices at 85 C and 1.62 V (ff_hot_low), slow devices with low resistors and capacitors at -40 C and 1.62 V (ss_cold_low_rc), and fast devices with high ones at -40 C and 1.98 V (ff_cold_high_rc).
