@@ -30,10 +30,11 @@ The project needs ngspice 45 with its Icarus cosimulation library (ivlng), Icaru
 | `make crossings` | each block's shortest bench at ss_cold and at the crossings of the ranges that no corner holds (sweeps/crossings.toml), outside CI |
 | `make switches` | on-resistance of the bootstrapped and boosted switches from 0.4 to 1.4 V |
 | `make signoff` | `signoff run signoff/vasmod.toml`, as CI runs it |
-| `make layout` | draws the first-integrator core to build/layout/integrator1.gds with layout/integrator1.py ($PYTHON_EXE, which has the klayout module) |
-| `make extract`, `make model`, `make sndr`, `make datasheet` | not built yet; each stops with a message, and signoff/pending lists them |
+| `make layout` | draws the first-integrator core to build/layout/integrator1.gds with layout/integrator1.py ($PYTHON_EXE, which has the klayout module), and writes the drawn cells' schematics without their wire estimates for LVS |
+| `make extract` | `signoff extract signoff/integrator1.toml integrator1`, the LVS match and the extracted netlist, capacitance only, in build/extracted/integrator1.spice |
+| `make model`, `make sndr`, `make datasheet` | not built yet; each stops with a message, and signoff/pending lists them |
 
-CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending, the one list of what is not met or not built.
+CI (`.ci/run`) installs what it uses, runs `make test` and `make layout`, then `signoff run` on each configuration in signoff/ (vasmod.toml for the whole circuit, integrator1.toml for the drawn first-integrator core), and prints signoff/pending, the one list of what is not met or not built.
 
 ## Ports
 
@@ -67,6 +68,12 @@ The DWA logic (rtl/dwa.sv, with rst_n and dwa_en) sits beside the analog top `va
 | dwa | rtl/dwa.sv | one-hot pointer ring, one AND-OR level from therm to sel, reset released on the second phi1 edge |
 
 Every switch is kept away from mid-rail or has its gate boosted, because no kit switch conducts near 0.9 V at 1.62 V and -40 C. The OTAs' inputs sit at vcmi = 0.3 V behind plain NMOS switches, the input is sampled through bootstrapped switches, switches at nodes near vcm take a boosted phase of about 0.94 (vcm + vdd), sized so that a switch at 0.7 V sees at most vdd + 0.1 V from gate to source, and the summers' top plates reset to vdd. The review of the plan and the cases that changed it are in doc/design_review.rst, and the failures met while designing in doc/design-notes.md.
+
+## Layout
+
+The first-integrator core (OTA1 with its CMFB, the two bootstrapped input switches, Cs1, Ci1 and the 18 DAC units with their switches) is drawn by layout/integrator1.py from the kit's layers. OTA1's input pair is common-centroid with dummies, and Cs1, Ci1 and the DAC units share one common-centroid array of cap_mim_m3_1 units inside a dummy ring. The drawn cell is 230.4 by 474.8 um, 109,410 um^2 as signoff's LVS reports it. signoff/integrator1.toml holds its DRC (Magic and the kit's KLayout deck), its LVS, a planted fault (one DAC unit's via left out, which LVS catches) and OTA1's gain on the extracted netlist at the four corners. The other benches still simulate the schematic, because the drawing's wire capacitance misses the settling rows, as doc/design-notes.md and signoff/pending say.
+
+![The first-integrator core as drawn, written by layout/picture.py](doc/integrator1.png)
 
 ## Results
 
