@@ -77,6 +77,20 @@ The mean codes agree to the last code. The code sequences differ, as they do fro
 
 **The settling bench keeps reltol = 1e-4.** At 1e-3 its settling error read 0.027% at tt and 0.048% at ff_cold against 0.0024% and 0.0004% at 1e-4 on the same deck, more than the 0.01 percentage points allowed.
 
+**A fixed start-up hold of the boosters moved the overstress to a later clock.** At ss_cold the whole-circuit run's gate stress comes from the first clock after the supply ramp, where x1 sits near 0.38 V while phi1d_boost is already at 2.39 V. A hold was tried that kept each booster's bottom plate at vss and its lift off until a switched-capacitor step charger, which brings a node a sixth of the way to vdd each clock, crossed an inverter's threshold. The boosted phases then stopped at their plain level of 1.55 to 1.59 V. In a deck of the hold alone, with ideal phases, it let go in the fourth clock at ss_cold and ss_hot, the third at tt and the second at ff_cold, where the long keeper PMOS that holds the node at vdd added about 0.18 V a clock to the steps. Under plain phases the integrators did not reach vcm at ss_cold. The common mode of x1 stalled at 0.75 to 0.83 V and the lower side of x1 drifted down to 0.64 V, so the first boosted clock put vdd + 0.144 V on the second integrator's track switch, as the second clock did without the hold. The hold was not taken. Its three-input gates in the boosters moved the settling bench's window by 2 ps at tt and 1 ps at ss_cold (`signoff sim signoff/vasmod.toml settling --corner C --samples 0`, schematic, with and without the hold).
+
+**A summer's u bottom plate floats over vdd in the first clock.** Before its first reset, the bottom plate of summer 6's u network rises to 1.72 V while phi2d_boost and the u sampler's gate are still at 0 V, which puts vdd + 0.12 V on its reset and sample switches at ss_cold. The x1 sampler's larger stress had hidden it in the run without the hold. A lift level that rose from 0 to vcm over the first three clocks, driven by an ideal source in place of vcm in a trial, kept every clock from the second on within vdd + 0.076 V but left this one. A hold of the boosters alone therefore cannot meet the row at ss_cold.
+
+In the last 15 ns of the supply ramp phi2 and phi2d are already high and the top plates follow vdd through their reset, but phi2d_boost stays near 0 V because the booster has not run yet. The bottom-plate resets are therefore off, and the bottom plates ride up with the top plates to 1.58 to 1.61 V. The first sample of u at phi1d pulls them down to about 1.0 V and the top plates with them to 0.84 to 0.88 V. At the first phi2 the top-plate reset lifts the network by 0.91 V, 1.4 ns before phi2d_boost turns the bottom-plate resets on, and the floating u plate reaches 1.72 V. In the second clock the top plates start from 1.02 V and the plate stays at 1.0 V. The bottom-plate resets need to be on through the ramp. This was read from a 2.2-clock copy of the same deck with the summer's nodes saved.
+
+The three runs are 9.2-clock copies of the modulator bench's deck at ss_cold (from `signoff sim signoff/vasmod.toml modulator --corner ss_cold`, schematic, the circuit of commit 55e1ff0 with the hold or the trial source added, run by hand in ngspice on one core), read on the bench's device scope. Each figure is the largest gate stress over vdd in the clock.
+
+| Run | Clock 1 | Clock 2 | Clocks 3 and 4 | Clock 5 | Clocks 6 to 8 | Common mode of x1, clocks 2 to 4 |
+|---|---|---|---|---|---|---|
+| No hold | 0.379 V, summer x1 sampler | 0.123 V, integrator 2 track | 0.074 V | 0.074 V | 0.089 V | 0.73 to 0.90 V |
+| Fixed hold, let go in clock 4 | 0.110 V, summer u reset | 0.143 V, summer u sampler | 0.086 V | 0.144 V, integrator 2 track | 0.088 V | 0.75 to 0.83 V |
+| Lift level graded by an ideal source | 0.124 V, summer u reset | 0.075 V | 0.076 V | 0.074 V | 0.075 V | 0.76 to 0.90 V |
+
 **Interpolated rawfiles had duplicate rows.** With .option interp and the XSPICE bridges, ngspice wrote rows whose times went backwards and a point count that disagreed with the data. The modulator bench writes every timepoint instead, and the reader refuses a data section whose size disagrees with its header.
 
 **The whole-circuit run was slow.** At about 1,300 timepoints a clock and 730 transistors, one clock of the whole circuit cost about 10 s of CPU, so a 288-clock corner took well over an hour where the plan budgeted 5 to 15 minutes, and CI's 60-minute limit stopped all four corners. The timepoints gathered in the 8 ns after each clock edge. A trial that shortened the clock generator's delay line from 23 stages to 11 cut only 9% of them. The cause lay in ngspice. Once a deck holds an XSPICE device, ngspice lowers trtol from 7 to 1 unless the control variable xtrtol is set. The bridges to the DWA logic therefore halved every step, and .option trtol had no effect. In an 8-clock copy of the modulator bench's deck at tt (schematic, run by hand in ngspice with the run folder of `signoff sim signoff/vasmod.toml modulator --corner tt`), `set xtrtol=7` cut the run from 128 s to 56 s, with the same seven codes and x1 within 11 mV. KLU was tried in the same copy and dropped, because it sent the run to different codes.
