@@ -1,5 +1,5 @@
 // Trip-point search of the quantizer bench. After two idle decisions it takes each
-// comparator in turn through an 8-step successive approximation over a 64 mV window
+// comparator in turn through a 6-step successive approximation over a 64 mV window
 // whose first trial is the comparator's ideal threshold, then applies the trip point plus and
 // minus 1 mV, in the order that makes the SR latch change state both times. It acts
 // on the falling edge of strobe, when the decisions of the clock are held in the latches.
@@ -12,8 +12,8 @@ module sar_controller (
 );
 
   localparam int IDLE_DECISIONS = 2;
-  localparam int SEARCH_STEPS = 8;
-  localparam int LOWEST_BIT = 2;  // 0.25 mV, the bracket that is left
+  localparam int SEARCH_STEPS = 6;
+  localparam int LOWEST_BIT = 4;  // 1 mV, the bracket that is left
   localparam logic [14:0] OVERDRIVE = 15'd16;  // 1 mV
 
   // Window bottoms: 2^14 + (c - 3) x 3657.14 (one step of 228.57 mV) - 512. The window

@@ -13,7 +13,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
 GRID = 0.05e-9
 EDGE = 0.1e-9
-RESOLUTION_CODES = 4  # the search stops at 0.25 mV, 4 DAC steps
+RESOLUTION_CODES = 16  # the search stops at 1 mV, 16 DAC steps
 TOP_BIT = 9  # 2^9 DAC steps above the window bottom, the first trial at the ideal threshold
 
 
@@ -43,11 +43,12 @@ def ramp(time, start, rising):
     return VDD * (share if rising else 1 - share)
 
 
-def synthetic(trips, delays_up, delays_down, decide_late=None):
+def synthetic(trips, delays_up, delays_down, decide_late=None, misread=None):
     """Rawfile vectors of a whole search: strobe, y on the u input, every therm and therm_b.
 
     Search decisions resolve 1 ns after the strobe edge; the delay steps take the given delays.
-    decide_late maps a comparator to a decision index whose latch does not resolve."""
+    decide_late maps a comparator to a decision index whose latch does not resolve. misread
+    maps a decision index to a shift of y in the rawfile that the decision did not see."""
     clocks = quantizer.DECISIONS + 1
     time = np.arange(0, quantizer.CLOCK_START + clocks * quantizer.PERIOD, GRID)
     edges = quantizer.CLOCK_START + 30e-9 + quantizer.PERIOD * np.arange(clocks)
@@ -64,7 +65,7 @@ def synthetic(trips, delays_up, delays_down, decide_late=None):
         middles.append(middle)
     y = np.zeros_like(time)
     for index, edge in enumerate(edges):
-        y[time >= edge - 25e-9] = y_levels[index]
+        y[time >= edge - 25e-9] = y_levels[index] + (misread or {}).get(index, 0.0)
     vectors = {"v(strobe)": strobe, "v(up)": quantizer.VCM + y / 2, "v(un)": quantizer.VCM - y / 2}
     for name in ("v(x1p)", "v(x1n)", "v(x2p)", "v(x2n)"):
         vectors[name] = np.full_like(time, quantizer.VCM)
@@ -118,16 +119,19 @@ def known(tmp_path_factory):
 
 
 def test_trip_points_of_a_known_search(known):
-    figures, _ = known
+    figures, middles = known
     for comparator, trip in enumerate(TRIPS):
-        assert figures[f"trip_mv_c{comparator}"] == pytest.approx(trip * 1e3, abs=0.13)
-        assert figures[f"offset_steps_c{comparator}"] == pytest.approx(abs(SHARES[comparator]), abs=0.001)
+        assert figures[f"trip_mv_c{comparator}"] == pytest.approx(middles[comparator] * 1e3, abs=1e-6)
+        assert figures[f"trip_mv_c{comparator}"] == pytest.approx(trip * 1e3, abs=0.5)
+        assert figures[f"offset_steps_c{comparator}"] == pytest.approx(abs(SHARES[comparator]), abs=0.0025)
+        assert figures[f"disagreement_mv_c{comparator}"] == 0
+    assert figures["disagreement_mv"] == 0
 
 
 def test_largest_offset_and_slowest_delay(known):
     figures, _ = known
     # comparator 2 is 0.10 step off (a step of 2U, not U: 0.05 or 0.2 would be wrong)
-    assert figures["offset_steps"] == pytest.approx(0.10, abs=0.001)
+    assert figures["offset_steps"] == pytest.approx(0.10, abs=0.0025)
     # comparator 4's fall through q_b is the slowest edge, comparator 2's rise the slowest rise
     assert figures["delay_ns"] == pytest.approx(3.1, abs=0.02)
     assert figures["delay_ns_c2"] == pytest.approx(2.05, abs=0.02)
@@ -203,7 +207,7 @@ def test_trip_outside_the_window_gives_the_edge(tmp_path, shift, edge):
     assert figures["offset_steps"] > 0.125
     assert figures["delay_ns_c5"] == pytest.approx(quantizer.NO_DECISION * 1e9)
     assert figures["delay_ns"] > 5
-    assert figures["offset_steps_c4"] == pytest.approx(abs(SHARES[4]), abs=0.001)
+    assert figures["offset_steps_c4"] == pytest.approx(abs(SHARES[4]), abs=0.0025)
 
 
 def test_trip_point_without_a_threshold_fails():
@@ -211,11 +215,72 @@ def test_trip_point_without_a_threshold_fails():
         quantizer.trip_point([0.1, 0.05, 0.07], [False, False, False])
 
 
-def test_unresolved_delay_step_fails(tmp_path):
+def test_unresolved_delay_step_gives_no_decision(tmp_path, capsys):
     first_delay = quantizer.IDLE_DECISIONS + 3 * quantizer.STEPS_PER_COMPARATOR + quantizer.SEARCH_STEPS
     time, vectors, _ = synthetic(TRIPS, UP, DOWN, decide_late={3: first_delay})
-    with pytest.raises(MeasurementError, match="comparator 3"):
-        measure(read_rawfile(write_case(tmp_path / "late.raw", time, vectors)), VDD)
+    figures = measure(read_rawfile(write_case(tmp_path / "late.raw", time, vectors)), VDD)
+    assert figures["delay_ns_c3"] == pytest.approx(quantizer.NO_DECISION * 1e9)
+    assert figures["delay_ns"] > 5
+    assert figures["offset_steps_c3"] == pytest.approx(abs(SHARES[3]), abs=0.0025)
+    assert figures["delay_ns_c4"] == pytest.approx(3.1, abs=0.02)
+    assert "comparator 3" in capsys.readouterr().err
+
+
+def test_second_delay_step_unresolved_gives_no_decision(tmp_path, capsys):
+    second_delay = quantizer.IDLE_DECISIONS + 5 * quantizer.STEPS_PER_COMPARATOR + quantizer.SEARCH_STEPS + 1
+    time, vectors, _ = synthetic(TRIPS, UP, DOWN, decide_late={5: second_delay})
+    figures = measure(read_rawfile(write_case(tmp_path / "late.raw", time, vectors)), VDD)
+    assert figures["delay_ns_c5"] == pytest.approx(quantizer.NO_DECISION * 1e9)
+    assert "comparator 5" in capsys.readouterr().err
+
+
+def test_small_disagreement_is_a_figure(tmp_path):
+    # comparator 2's last trial read 1 although the rawfile puts it 0.3 mV under the result
+    last = quantizer.IDLE_DECISIONS + 2 * quantizer.STEPS_PER_COMPARATOR + quantizer.SEARCH_STEPS - 1
+    levels, middle = search(TRIPS[2], 2)
+    side = 1 if levels[quantizer.SEARCH_STEPS - 1] > TRIPS[2] else -1
+    time, vectors, _ = synthetic(TRIPS, UP, DOWN, misread={last: -side * 0.8e-3})
+    figures = measure(read_rawfile(write_case(tmp_path / "disagree.raw", time, vectors)), VDD)
+    assert figures["disagreement_mv_c2"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["disagreement_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["trip_mv_c2"] == pytest.approx(middle * 1e3, abs=1e-6)
+    assert figures["delay_ns_c2"] == pytest.approx(2.05, abs=0.02)
+
+
+def test_large_disagreement_fails(tmp_path):
+    last = quantizer.IDLE_DECISIONS + 2 * quantizer.STEPS_PER_COMPARATOR + quantizer.SEARCH_STEPS - 1
+    levels, _ = search(TRIPS[2], 2)
+    side = 1 if levels[quantizer.SEARCH_STEPS - 1] > TRIPS[2] else -1
+    time, vectors, _ = synthetic(TRIPS, UP, DOWN, misread={last: -side * 1.2e-3})
+    with pytest.raises(MeasurementError, match="disagree by 0.700 mV"):
+        measure(read_rawfile(write_case(tmp_path / "disagree.raw", time, vectors)), VDD)
+
+
+def test_disagreement_of_decisions_out_of_order():
+    levels = [0.010, 0.0112, 0.0111]
+    decided = [False, True, False]
+    assert quantizer.disagreement(levels, decided, 0.0111) == pytest.approx(0.0)
+    assert quantizer.disagreement([0.0102, 0.0099], [False, True], 0.0100) == pytest.approx(0.0003)
+    assert quantizer.trip_point([0.0102, 0.0099], [False, True]) == pytest.approx(0.01005)
+    assert quantizer.trip_point([0.0102, 0.0099], [False, True], result=0.0101) == pytest.approx(0.0101)
+
+
+def test_trip_point_against_the_result():
+    # consistent decisions, but the result as run lies 0.6 mV above the lowest trial read 1
+    with pytest.raises(MeasurementError, match="disagree by 0.600 mV"):
+        quantizer.trip_point([0.009, 0.010], [False, True], result=0.0106)
+
+
+def test_wide_bracket_fails():
+    with pytest.raises(MeasurementError, match="bracket of 2.500 mV"):
+        quantizer.trip_point([0.008, 0.0105], [False, True])
+
+
+def test_delay_step_off_its_level_fails(tmp_path):
+    first_delay = quantizer.IDLE_DECISIONS + 4 * quantizer.STEPS_PER_COMPARATOR + quantizer.SEARCH_STEPS
+    time, vectors, _ = synthetic(TRIPS, UP, DOWN, misread={first_delay: 0.5e-3})
+    with pytest.raises(MeasurementError, match="comparator 4: a delay step lies"):
+        measure(read_rawfile(write_case(tmp_path / "off.raw", time, vectors)), VDD)
 
 
 def test_missing_vector_fails(tmp_path):
@@ -242,6 +307,22 @@ def test_missing_rawfile_fails(tmp_path):
 def test_garbled_rawfile_fails():
     with pytest.raises(RawfileError):
         read_rawfile(CASES / "quantizer_garbled.raw")
+
+
+def test_cut_rawfile_of_a_search_fails(tmp_path):
+    time, vectors, _ = synthetic(TRIPS, UP, DOWN)
+    path = write_case(tmp_path / "cut.raw", time, vectors)
+    path.write_bytes(path.read_bytes()[:-1000])
+    with pytest.raises(RawfileError):
+        measure(read_rawfile(path), VDD)
+
+
+def test_garbled_header_of_a_search_fails(tmp_path):
+    time, vectors, _ = synthetic(TRIPS, UP, DOWN)
+    path = write_case(tmp_path / "garbled.raw", time, vectors)
+    path.write_bytes(path.read_bytes().replace(b"No. Variables:", b"No. Varia#les:", 1))
+    with pytest.raises(RawfileError):
+        measure(read_rawfile(path), VDD)
 
 
 def test_bootstraps_are_in_the_stress_scope():

@@ -4,13 +4,15 @@ The quantizer is driven as the analog top drives it. benches/sar_controller.sv s
 DAC, which reaches u through the first integrator's input switches with Cs1 and the DAC
 units on the node. The two integrators hold x1 and x2 near zero: their transfer switches
 stay open, so each OTA keeps its hold configuration through every clock. For each
-comparator in turn the controller makes 8 successive-approximation decisions in a 64 mV
-window that starts at the ideal threshold, then applies the trip point plus and minus 1 mV.
-The figures here come from the rawfile alone: y and each decision are read at the strobe
-edges, and a comparator's trip point is the middle of the bracket between the highest
-search trial that read 0 and the lowest that read 1. A comparator that does not trip inside
-the window gets the window's edge as its trip point and half a clock as its delay, both
-past their limits.
+comparator in turn the controller makes 6 successive-approximation decisions of 1 mV
+resolution in a 64 mV window that starts at the ideal threshold, then applies its result
+plus and minus 1 mV. The figures here come from the rawfile alone: y and each decision are
+read at the strobe edges. A comparator's trip point is the search's result as run, the
+middle of the two delay steps' levels. Decisions that disagree with each other or with that
+result by up to 0.5 mV are printed as a figure of their own, and more fails the run. A
+comparator that does not trip inside the window gets the window's edge as its trip point
+and half a clock as its delay, both past their limits, and so does a delay step whose latch
+does not go where its overdrive sends it.
 """
 
 import sys
@@ -27,14 +29,16 @@ PERIOD = 50e-9
 CLOCK_START = 5e-9
 COMPARATORS = 7
 IDLE_DECISIONS = 2
-SEARCH_STEPS = 8
+SEARCH_STEPS = 6
+LOWEST_BIT = 4  # 16 DAC steps, 1 mV
 DELAY_STEPS = 2  # trip + 1 mV and trip - 1 mV, in either order
 STEPS_PER_COMPARATOR = SEARCH_STEPS + DELAY_STEPS
 DECISIONS = IDLE_DECISIONS + COMPARATORS * STEPS_PER_COMPARATOR
 DAC_BITS = 15
 DAC_LSB = 62.5e-6
-SEARCH_RESOLUTION = 4 * DAC_LSB  # 0.25 mV
-WINDOW = 2 ** (SEARCH_STEPS + 2) * DAC_LSB  # 64 mV, half of it either side of the ideal threshold
+SEARCH_RESOLUTION = 2 ** LOWEST_BIT * DAC_LSB  # 1 mV
+WINDOW = 2 ** (SEARCH_STEPS + LOWEST_BIT) * DAC_LSB  # 64 mV, half of it either side of the ideal threshold
+DISAGREEMENT_LIMIT = 0.5e-3  # 57 times under the offset limit at y
 NO_DECISION = 25e-9  # the delay of a comparator that never trips: half a clock
 OVERDRIVE = 1e-3
 OVERDRIVE_TOLERANCE = 0.1e-3
@@ -86,11 +90,25 @@ def held_decisions(time, output, edges, half):
     return sample(time, output, edges + DECISION_READ * PERIOD) > half
 
 
-def trip_point(levels, decided, threshold=None):
-    """Middle of the bracket between the highest level read as 0 and the lowest read as 1.
+def disagreement(levels, decided, trip):
+    """How far the decisions contradict each other or the trip point, 0 when they agree.
+
+    A trial read 0 says the trip lies above it, a trial read 1 says it lies at or below it."""
+    levels = np.asarray(levels, dtype=float)
+    decided = np.asarray(decided, dtype=bool)
+    lower = max(levels[~decided].max(initial=-np.inf), trip)
+    upper = min(levels[decided].min(initial=np.inf), trip)
+    return max(0.0, lower - upper)
+
+
+def trip_point(levels, decided, threshold=None, result=None):
+    """The search's result as run, or without it the middle of the bracket between the
+    highest level read as 0 and the lowest read as 1.
 
     A comparator that reads the same at every trial trips outside the window that starts at
-    threshold, and gets the window's edge on that side. Without threshold it fails."""
+    threshold, and gets the window's edge on that side. Without threshold it fails. So do
+    decisions that disagree by more than DISAGREEMENT_LIMIT, and a bracket that is wider than
+    the resolution by more than twice that."""
     levels = np.asarray(levels, dtype=float)
     decided = np.asarray(decided, dtype=bool)
     if decided.all() or not decided.any():
@@ -100,12 +118,15 @@ def trip_point(levels, decided, threshold=None):
         return threshold - WINDOW / 2 if decided.all() else threshold + WINDOW / 2
     lower = levels[~decided].max()
     upper = levels[decided].min()
-    if lower >= upper:
-        raise MeasurementError(f"decisions are not monotonic: 0 at {lower * 1e3:.4f} mV, "
-                               f"1 at {upper * 1e3:.4f} mV")
-    if upper - lower > 1.5 * SEARCH_RESOLUTION:
+    trip = (lower + upper) / 2 if result is None else result
+    spread = disagreement(levels, decided, trip)
+    if spread > DISAGREEMENT_LIMIT:
+        raise MeasurementError(f"decisions disagree by {spread * 1e3:.3f} mV, more than "
+                               f"{DISAGREEMENT_LIMIT * 1e3:.1f} mV: 0 at {lower * 1e3:.4f} mV, 1 at "
+                               f"{upper * 1e3:.4f} mV, trip point {trip * 1e3:.4f} mV")
+    if upper - lower > SEARCH_RESOLUTION + 2 * DISAGREEMENT_LIMIT:
         raise MeasurementError(f"the search ended with a bracket of {(upper - lower) * 1e3:.3f} mV")
-    return (lower + upper) / 2
+    return trip
 
 
 def rise_delay(time, output, edge, half, window=PERIOD / 2):
@@ -125,17 +146,21 @@ def worst(values):
 
 
 def comparator_figures(time, y_at_edges, edges, q, q_b, comparator, half, step=STEP):
-    """Offset in steps and delay in seconds of one comparator, with its trip point.
+    """Offset in steps, delay in seconds, trip point and disagreement of one comparator.
 
     Each delay step must move the SR latch: the output that rises is timed from the strobe edge.
+    A delay step whose latch stays or goes the wrong way gives the no-decision delay.
     """
     search, delay_steps = schedule(comparator)
     decided = held_decisions(time, q, edges[search], half)
     threshold = ideal_threshold(comparator, step)
-    trip = trip_point(y_at_edges[search], decided, threshold)
-    offset = abs(trip - threshold) / step
     if decided.all() or not decided.any():
-        return offset, NO_DECISION, trip
+        trip = trip_point(y_at_edges[search], decided, threshold)
+        return abs(trip - threshold) / step, NO_DECISION, trip, 0.0
+    result = float(np.mean(y_at_edges[delay_steps]))
+    trip = trip_point(y_at_edges[search], decided, threshold, result)
+    spread = disagreement(y_at_edges[search], decided, trip)
+    offset = abs(trip - threshold) / step
     delays = {}
     for index in delay_steps:
         overdrive = y_at_edges[index] - trip
@@ -145,13 +170,16 @@ def comparator_figures(time, y_at_edges, edges, q, q_b, comparator, half, step=S
         before, after = held_decisions(time, q, edges[[index - 1, index]], half)
         wanted = overdrive > 0
         if after != wanted or before == wanted:
-            raise MeasurementError(f"comparator {comparator}: at {overdrive * 1e3:+.1f} mV from its trip point "
-                                   f"the latch went from {int(before)} to {int(after)}, not to {int(wanted)} "
-                                   f"from {int(not wanted)}")
+            print(f"quantizer: comparator {comparator}: at {overdrive * 1e3:+.1f} mV from its trip point the latch "
+                  f"went from {int(before)} to {int(after)}, not to {int(wanted)} from {int(not wanted)}; "
+                  f"its delay is taken as {NO_DECISION * 1e9:.0f} ns", file=sys.stderr)
+            return offset, NO_DECISION, trip, spread
         delays[wanted] = rise_delay(time, q if wanted else q_b, edges[index], half)
     if len(delays) != 2:
-        raise MeasurementError(f"comparator {comparator}: both delay steps went the same way")
-    return offset, worst(delays.values()), trip
+        print(f"quantizer: comparator {comparator}: both delay steps went the same way; its delay is taken as "
+              f"{NO_DECISION * 1e9:.0f} ns", file=sys.stderr)
+        return offset, NO_DECISION, trip, spread
+    return offset, worst(delays.values()), trip, spread
 
 
 def measure(raw, vdd, stressed=()):
@@ -166,16 +194,18 @@ def measure(raw, vdd, stressed=()):
     y_at_edges = sample(time, y, edges)
 
     figures = {}
-    offsets, delays = [], []
+    offsets, delays, spreads = [], [], []
     for comparator in range(COMPARATORS):
         q = raw.real(f"v(therm{comparator})")
         q_b = raw.real(f"v(xdut.therm_b{comparator})")
-        offset, delay, trip = comparator_figures(time, y_at_edges, edges, q, q_b, comparator, half)
+        offset, delay, trip, spread = comparator_figures(time, y_at_edges, edges, q, q_b, comparator, half)
         offsets.append(offset)
         delays.append(delay)
+        spreads.append(spread)
         figures[f"offset_steps_c{comparator}"] = offset
         figures[f"delay_ns_c{comparator}"] = delay * 1e9
         figures[f"trip_mv_c{comparator}"] = trip * 1e3
+        figures[f"disagreement_mv_c{comparator}"] = spread * 1e3
 
     start, stop = edges[IDLE_DECISIONS], edges[-1]
     inside = (time >= start) & (time <= stop)
@@ -186,7 +216,7 @@ def measure(raw, vdd, stressed=()):
         power += np.trapezoid(drawn, time[inside]) / (time[inside][-1] - time[inside][0])
 
     figures = {"offset_steps": worst(offsets), "delay_ns": worst(delays) * 1e9, "power_mw": power * 1e3,
-               **figures}
+               "disagreement_mv": worst(spreads) * 1e3, **figures}
     if stressed:
         try:
             stress, where = gate_stress(raw, stressed)
