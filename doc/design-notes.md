@@ -115,6 +115,15 @@ The mean codes agree to the last code. The code sequences differ, as they do fro
 
 **The window left out the quantizer's gated comparator clock.** The settling bench timed its own comparator on the clock generator's strobe, but the quantizer now holds its comparators' clock until the u samplers' gates are down. The bench now adds that delay, measured on the quantizer's clock in the same run, and the margin at ff_cold fell from +0.24 to -0.33 ns, with the gating 0.57 ns there and 0.82 to 1.27 ns at the other corners (`signoff sim signoff/vasmod.toml settling --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, schematic, commit e5bcaf3, remeasured from its rawfiles).
 
+**A faster gating logic alone cannot open the window at ff_cold.** A trial cell gave the comparators' clock an inverter of its own after the u samplers' gate copies, a 1 um gate cascode in place of 0.42 um, the strobe NAND's late inputs nearest its output and a 10 um driver PMOS in place of 6 um. In `signoff sim signoff/vasmod.toml settling --corner ff_cold --samples 0` and `--corner tt` (schematic, the trial cell on commit 54e6a98) it read as follows.
+
+| Corner | Window | Gating | Settling error | Gate stress over vdd | Lowest boost |
+|---|---|---|---|---|---|
+| ff_cold | -0.228 ns | 0.474 ns | 0.00016% | 0.119 V | 2.717 V |
+| tt | 0.649 ns | 0.695 ns | 0.0024% | 0.107 V | 2.563 V |
+
+The window at ff_cold gained 0.11 ns and stayed 0.23 ns short. Read from the ff_cold rawfile, phi1d falls 0.30 ns after the clock generator's strobe, the u samplers' gates pass 0.5 V 0.34 ns after it, gate_low rises at 0.38 ns and the comparators' clock at 0.475 ns. With no delay at all after the gates the margin would still be about -0.09 ns, so most of the gating is the phase timing of phi1d. The trial also put the strobe driver's NMOS (xstrobe.xdrive_n) over the gate stress limit at both corners, with decide_b overshooting to 2.10 V at 1.98 V, where the committed cell read 0.085 V at tt. It was not taken.
+
 ## Layout
 
 **Via landings under the minimum area.** Where a met2 track met a met4 spine, the met3 landing was 0.4 by 0.4 um, under the 0.24 um^2 minimum (met3.6), which gave 162 errors in Magic and 54 in the kit's KLayout deck. The spines are 0.7 um apart, so the landing stays 0.4 um wide and is now 0.62 um long.
