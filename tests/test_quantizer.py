@@ -210,6 +210,21 @@ def test_trip_outside_the_window_gives_the_edge(tmp_path, shift, edge):
     assert figures["offset_steps_c4"] == pytest.approx(abs(SHARES[4]), abs=0.0025)
 
 
+@pytest.mark.parametrize("above_bottom", [0.3e-3, 63.8e-3])
+def test_trip_past_the_last_trial_but_between_the_delay_steps(tmp_path, above_bottom):
+    # every trial reads the same, but both delay steps move the latch as sent
+    trips = list(TRIPS)
+    trips[5] = (window_bottom(5) - 2 ** 14) * quantizer.DAC_LSB + above_bottom
+    time, vectors, middles = synthetic(trips, UP, DOWN)
+    figures = measure(read_rawfile(write_case(tmp_path / "edge.raw", time, vectors)), VDD)
+    threshold = quantizer.ideal_threshold(5)
+    assert figures["trip_mv_c5"] == pytest.approx(middles[5] * 1e3, abs=1e-6)
+    assert figures["trip_mv_c5"] == pytest.approx(trips[5] * 1e3, abs=0.75)
+    assert figures["offset_steps_c5"] == pytest.approx(abs(middles[5] - threshold) / STEP)
+    assert figures["delay_ns_c5"] == pytest.approx(max(UP[5], DOWN[5]) * 1e9, abs=0.02)
+    assert figures["disagreement_mv_c5"] == 0
+
+
 def test_trip_point_without_a_threshold_fails():
     with pytest.raises(MeasurementError, match="never trips"):
         quantizer.trip_point([0.1, 0.05, 0.07], [False, False, False])

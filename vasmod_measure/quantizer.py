@@ -150,17 +150,35 @@ def comparator_figures(time, y_at_edges, edges, q, q_b, comparator, half, step=S
 
     Each delay step must move the SR latch: the output that rises is timed from the strobe edge.
     A delay step whose latch stays or goes the wrong way gives the no-decision delay.
+    A search that read the same at every trial ends at the window's last code. Where both
+    delay steps then move the latch as sent, the trip lies between them, inside the levels
+    that the search reached on y, and the search's result stands. Otherwise the comparator
+    gets the window's edge and the no-decision delay.
     """
     search, delay_steps = schedule(comparator)
     decided = held_decisions(time, q, edges[search], half)
     threshold = ideal_threshold(comparator, step)
-    if decided.all() or not decided.any():
-        trip = trip_point(y_at_edges[search], decided, threshold)
-        return abs(trip - threshold) / step, NO_DECISION, trip, 0.0
     result = float(np.mean(y_at_edges[delay_steps]))
+    if decided.all() or not decided.any():
+        delay = step_delays(time, y_at_edges, edges, q, q_b, comparator, half, result, quiet=True)
+        if delay is None:
+            trip = trip_point(y_at_edges[search], decided, threshold)
+            return abs(trip - threshold) / step, NO_DECISION, trip, 0.0
+        spread = disagreement(y_at_edges[search], decided, result)
+        if spread > DISAGREEMENT_LIMIT:
+            raise MeasurementError(f"comparator {comparator}: decisions disagree by {spread * 1e3:.3f} mV with the "
+                                   f"delay steps' trip point {result * 1e3:.4f} mV")
+        return abs(result - threshold) / step, delay, result, spread
     trip = trip_point(y_at_edges[search], decided, threshold, result)
     spread = disagreement(y_at_edges[search], decided, trip)
     offset = abs(trip - threshold) / step
+    delay = step_delays(time, y_at_edges, edges, q, q_b, comparator, half, trip)
+    return offset, NO_DECISION if delay is None else delay, trip, spread
+
+
+def step_delays(time, y_at_edges, edges, q, q_b, comparator, half, trip, quiet=False):
+    """The slower of the two delay steps, or None where one does not move the latch as sent."""
+    _, delay_steps = schedule(comparator)
     delays = {}
     for index in delay_steps:
         overdrive = y_at_edges[index] - trip
@@ -170,16 +188,18 @@ def comparator_figures(time, y_at_edges, edges, q, q_b, comparator, half, step=S
         before, after = held_decisions(time, q, edges[[index - 1, index]], half)
         wanted = overdrive > 0
         if after != wanted or before == wanted:
-            print(f"quantizer: comparator {comparator}: at {overdrive * 1e3:+.1f} mV from its trip point the latch "
-                  f"went from {int(before)} to {int(after)}, not to {int(wanted)} from {int(not wanted)}; "
-                  f"its delay is taken as {NO_DECISION * 1e9:.0f} ns", file=sys.stderr)
-            return offset, NO_DECISION, trip, spread
+            if not quiet:
+                print(f"quantizer: comparator {comparator}: at {overdrive * 1e3:+.1f} mV from its trip point the "
+                      f"latch went from {int(before)} to {int(after)}, not to {int(wanted)} from {int(not wanted)}; "
+                      f"its delay is taken as {NO_DECISION * 1e9:.0f} ns", file=sys.stderr)
+            return None
         delays[wanted] = rise_delay(time, q if wanted else q_b, edges[index], half)
     if len(delays) != 2:
-        print(f"quantizer: comparator {comparator}: both delay steps went the same way; its delay is taken as "
-              f"{NO_DECISION * 1e9:.0f} ns", file=sys.stderr)
-        return offset, NO_DECISION, trip, spread
-    return offset, worst(delays.values()), trip, spread
+        if not quiet:
+            print(f"quantizer: comparator {comparator}: both delay steps went the same way; its delay is taken as "
+                  f"{NO_DECISION * 1e9:.0f} ns", file=sys.stderr)
+        return None
+    return worst(delays.values())
 
 
 def measure(raw, vdd, stressed=()):
