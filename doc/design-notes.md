@@ -107,6 +107,16 @@ The mean codes agree to the last code. The code sequences differ, as they do fro
 
 **A looser tolerance changed the quantizer's figures.** With reltol = 1e-3 the delays moved by up to 0.25 ns and an outer trip went to the window's edge. With 3e-4 a sample took 7 minutes against 9.8 and one trip of ss_hot sample 2 moved by 0.27 mV, over the 0.25 mV allowed. The bench keeps the configuration's 1e-4, at 9 to 10 minutes of one core a sample with the real drive, three times the 3 minutes budgeted.
 
+**A search that read the same at every trial lost a trip inside its levels.** In `signoff sim signoff/vasmod.toml quantizer --corner ss_hot --samples 3` (schematic, commit 54e6a98, 6 search steps of 1 mV) comparator 2 of sample 2 read 1 at all six trials, and the bench gave it the window's edge (0.14 steps) and the no-decision delay. Its first trial reached y at -205.1 mV against an ideal threshold of -228.6 mV, because the integrators' held offsets add to y, so the trials on y ended at -236.1 mV. Both delay steps, at -237.6 and -235.6 mV, moved the latch as sent, which puts the trip between them. The bench now keeps the search's result in that case, and gives the edge only where a delay step does not move the latch. Remeasured from the same rawfiles, the three samples read as follows, with no crash.
+
+| Sample | offset_steps | delay_ns | disagreement_mv | Bootstrap stress over vdd |
+|---|---|---|---|---|
+| 1 | 0.0515 | 4.063 | 0 | 0.071 V |
+| 2 | 0.0829 (0.14 as run) | 4.000 (25 as run) | 0 | 0.074 V |
+| 3 | 0.0562 | 4.187 | 0 | 0.084 V |
+
+The search window is still set in DAC codes around the ideal threshold, so an offset of y of 23 mV leaves it only 9 mV on one side. A sample took 16.2 to 16.8 minutes of one core, on a machine that ran about 16 other simulations at once, so the figure is not comparable with the 9 to 10 minutes measured before.
+
 **The summers' top plates rose over vdd at reset.** While the bottom plates float in the decision, a top plate carries little more than its comparator's input gate, so the comparator's integrating nodes move the whole network by about 1 V, down at the strobe and up again as its reset starts, just as the top-plate reset turns on. Against a 1 um reset PMOS the plates reached vdd + 0.20 V at ff_cold. The reset is now 8 um, which holds them within vdd + 0.065 V. A faster comparator reset made it worse (0.153 V), and 8 um also brought the outer trips at tt back inside the search window.
 
 **The comparator's latch nodes overshot vdd at the end of reset.** The low latch node's late fast rise coupled through the cross-coupled pair into the high node, which only a 1 um reset PMOS held, up to vdd + 0.125 V. A minimum equalizer PMOS between the latch nodes, gated by the strobe, removes it. At 1 um its own gate added to the strobe's kick on both nodes (0.096 V).
