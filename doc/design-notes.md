@@ -133,6 +133,16 @@ The three runs are 9.2-clock copies of the modulator bench's deck at ss_cold (fr
 
 **A looser tolerance changed the quantizer's figures.** With reltol = 1e-3 the delays moved by up to 0.25 ns and an outer trip went to the window's edge. With 3e-4 a sample took 7 minutes against 9.8 and one trip of ss_hot sample 2 moved by 0.27 mV, over the 0.25 mV allowed. The bench keeps the configuration's 1e-4, at 9 to 10 minutes of one core a sample with the real drive, three times the 3 minutes budgeted.
 
+**A search that read the same at every trial lost a trip inside its levels.** In `signoff sim signoff/vasmod.toml quantizer --corner ss_hot --samples 3` (schematic, commit 54e6a98, 6 search steps of 1 mV) comparator 2 of sample 2 read 1 at all six trials, and the bench gave it the window's edge (0.14 steps) and the no-decision delay. Its first trial reached y at -205.1 mV against an ideal threshold of -228.6 mV, because the integrators' held offsets add to y, so the trials on y ended at -236.1 mV. Both delay steps, at -237.6 and -235.6 mV, moved the latch as sent, which puts the trip between them. The bench now keeps the search's result in that case, and gives the edge only where a delay step does not move the latch. Remeasured from the same rawfiles, the three samples read as follows, with no crash.
+
+| Sample | offset_steps | delay_ns | disagreement_mv | Bootstrap stress over vdd |
+|---|---|---|---|---|
+| 1 | 0.0515 | 4.063 | 0 | 0.071 V |
+| 2 | 0.0829 (0.14 as run) | 4.000 (25 as run) | 0 | 0.074 V |
+| 3 | 0.0562 | 4.187 | 0 | 0.084 V |
+
+The search window is still set in DAC codes around the ideal threshold, so an offset of y of 23 mV leaves it only 9 mV on one side. A sample took 16.2 to 16.8 minutes of one core, on a machine that ran about 16 other simulations at once, so the figure is not comparable with the 9 to 10 minutes measured before.
+
 **The summers' top plates rose over vdd at reset.** While the bottom plates float in the decision, a top plate carries little more than its comparator's input gate, so the comparator's integrating nodes move the whole network by about 1 V, down at the strobe and up again as its reset starts, just as the top-plate reset turns on. Against a 1 um reset PMOS the plates reached vdd + 0.20 V at ff_cold. The reset is now 8 um, which holds them within vdd + 0.065 V. A faster comparator reset made it worse (0.153 V), and 8 um also brought the outer trips at tt back inside the search window.
 
 **The comparator's latch nodes overshot vdd at the end of reset.** The low latch node's late fast rise coupled through the cross-coupled pair into the high node, which only a 1 um reset PMOS held, up to vdd + 0.125 V. A minimum equalizer PMOS between the latch nodes, gated by the strobe, removes it. At 1 um its own gate added to the strobe's kick on both nodes (0.096 V).
@@ -140,6 +150,15 @@ The three runs are 9.2-clock copies of the modulator bench's deck at ss_cold (fr
 **Small logic nodes kicked past the rails.** Fast edges on the inputs of the threshold latch's NOR and of the bootstrap's sequencing took nodes of 1 to 3 fF 0.05 to 0.11 V past vss or vdd. They now carry 2 to 6 fF each, drawn as metal in the layout, and the bootstrap's bottom-plate hold is 4 um, because at 2 um the plate fell 0.08 V below vss while the top plate charged the gate.
 
 **The window left out the quantizer's gated comparator clock.** The settling bench timed its own comparator on the clock generator's strobe, but the quantizer now holds its comparators' clock until the u samplers' gates are down. The bench now adds that delay, measured on the quantizer's clock in the same run, and the margin at ff_cold fell from +0.24 to -0.33 ns, with the gating 0.57 ns there and 0.82 to 1.27 ns at the other corners (`signoff sim signoff/vasmod.toml settling --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, schematic, commit e5bcaf3, remeasured from its rawfiles).
+
+**A faster gating logic alone cannot open the window at ff_cold.** A trial cell gave the comparators' clock an inverter of its own after the u samplers' gate copies, a 1 um gate cascode in place of 0.42 um, the strobe NAND's late inputs nearest its output and a 10 um driver PMOS in place of 6 um. In `signoff sim signoff/vasmod.toml settling --corner ff_cold --samples 0` and `--corner tt` (schematic, the trial cell on commit 54e6a98) it read as follows.
+
+| Corner | Window | Gating | Settling error | Gate stress over vdd | Lowest boost |
+|---|---|---|---|---|---|
+| ff_cold | -0.228 ns | 0.474 ns | 0.00016% | 0.119 V | 2.717 V |
+| tt | 0.649 ns | 0.695 ns | 0.0024% | 0.107 V | 2.563 V |
+
+The window at ff_cold gained 0.11 ns and stayed 0.23 ns short. Read from the ff_cold rawfile, phi1d falls 0.30 ns after the clock generator's strobe, the u samplers' gates pass 0.5 V 0.34 ns after it, gate_low rises at 0.38 ns and the comparators' clock at 0.475 ns. With no delay at all after the gates the margin would still be about -0.09 ns, so most of the gating is the phase timing of phi1d. The trial also put the strobe driver's NMOS (xstrobe.xdrive_n) over the gate stress limit at both corners, with decide_b overshooting to 2.10 V at 1.98 V, where the committed cell read 0.085 V at tt. It was not taken.
 
 ## Layout
 
