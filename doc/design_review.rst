@@ -225,7 +225,9 @@ input switch at ss_cold, ss_hot and ff_cold, and the settling bench at ff_cold a
        margin.
      - high
      - The bench now adds the quantizer's own delay of its comparator clock, measured in
-       the same run. The gating chain is to be made faster. Not built yet.
+       the same run. A faster gating chain after the u samplers' gates reached only
+       -0.23 ns and overstressed the strobe driver, so it was not kept. The u samplers
+       are to be released earlier in g1. Not built yet.
      - window in the settling bench (run now, unmet at ff_cold, in signoff/pending)
    * - Q3
      - The threshold latch's node held_b undershoots to -0.14 V at ss_cold, vdd + 0.14 V

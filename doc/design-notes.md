@@ -160,6 +160,10 @@ The search window is still set in DAC codes around the ideal threshold, so an of
 
 The window at ff_cold gained 0.11 ns and stayed 0.23 ns short. Read from the ff_cold rawfile, phi1d falls 0.30 ns after the clock generator's strobe, the u samplers' gates pass 0.5 V 0.34 ns after it, gate_low rises at 0.38 ns and the comparators' clock at 0.475 ns. With no delay at all after the gates the margin would still be about -0.09 ns, so most of the gating is the phase timing of phi1d. The trial also put the strobe driver's NMOS (xstrobe.xdrive_n) over the gate stress limit at both corners, with decide_b overshooting to 2.10 V at 1.98 V, where the committed cell read 0.085 V at tt. It was not taken.
 
+**The outermost comparator remembers its last decision.** In the CI run of ce45208 (`signoff run`, schematic, 30 ss_hot samples with the 1 mV search) comparator 0 held 0 at 1 mV above the trip point that its own search had just found in samples 5, 6, 9, 11, 15 and 19, and in sample 22 its decisions disagreed by 1.2 mV. The other six comparators moved their latches at every delay step. A difference of about 1 mV at y is 0.2 mV at the comparator's gates, so the latch or the threshold nodes of the outermost network keep some charge of the previous decision. The cause is not found yet.
+
+**The search window sits on the DAC codes.** In the same run five samples read a comparator at the window's edge, 0.14 steps, and in sample 17 two neighbouring comparators did so at once, which points to the integrators' offsets moving y against the codes (about 24 mV in a sample run by hand) more than to the comparators. The other 24 samples read 0.016 to 0.087 steps. The window is to be widened to 128 mV, one more decision a comparator, before the comparators are changed for the offset row.
+
 ## Layout
 
 **Via landings under the minimum area.** Where a met2 track met a met4 spine, the met3 landing was 0.4 by 0.4 um, under the 0.24 um^2 minimum (met3.6), which gave 162 errors in Magic and 54 in the kit's KLayout deck. The spines are 0.7 um apart, so the landing stays 0.4 um wide and is now 0.62 um long.
