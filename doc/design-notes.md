@@ -188,3 +188,14 @@ Each block's shortest bench ran once at the crossings that no corner of the lock
 | lowest boosted level | 2.365 V | 2.379 V | 2.344 V | 2.748 V |
 
 Every row held except the window at ff_cold_high_rc, which misses as it does at ff_cold, for the same cause (the quantizer's gated comparator clock, listed in signoff/pending). The quantizer bench was not run at the crossings in this commit.
+
+**The quantizer at the crossings.** `make crossings` was run for the quantizer bench alone (`signoff sim sweeps/crossings.toml quantizer --corner ss_cold,ff_hot_low,ss_cold_low_rc,ff_cold_high_rc --samples 0`, schematic, commit 689e2e2, no mismatch, the four runs side by side on an otherwise idle machine, about 15 minutes each).
+
+| Figure | ss_cold | ff_hot_low | ss_cold_low_rc | ff_cold_high_rc |
+|---|---|---|---|---|
+| largest trip error | 0.068 steps | 0.033 steps | 0.072 steps | over 0.14 steps, comparators 0 and 6 outside the window, missed |
+| trip of comparator 5 (ideal 457.1 mV) | 450.6 mV | 454.6 mV | 450.6 mV | 433.7 mV |
+| slowest delay at 1 mV | 3.53 ns | 2.98 ns | 3.53 ns | 25 ns (no trip), 1.71 ns for the others |
+| gate stress over vdd in the u bootstraps | 0.082 V | 0.070 V | 0.082 V | 0.078 V |
+
+With no mismatch the trips sit inside their ideal levels, symmetrically and by more as |y| grows, so the error is a gain error of the signal path against the threshold path and not an offset. It is largest with fast devices at -40 C and high capacitors, where comparators 1 and 5 read 0.103 steps and the outer two leave the 64 mV window. It already exceeds the 0.02 steps that the systematic trip error is to stay under at ss_cold. Its cause is not found yet, and signoff/pending lists the case.
