@@ -75,6 +75,15 @@ A change of 0.0011 FS is one code step in the sum over 256 clocks, the least tha
 
 The mean codes agree to the last code. The code sequences differ, as they do from any small change in a loop with a quantizer, and at this DC input the Gear run fell into a pattern that repeats every eight clocks. The other corners were run only at the loose tolerance.
 
+**Device bypass moved the whole circuit's gate stress.** The whole-circuit bench still costs about twice the 4 s of one core a clock budgeted. Its time goes into evaluating the devices: in a 27-clock copy of the bench's tt deck (schematic, commit ed3f3af, run by hand in ngspice with `.option acct`) a clock took about 415 accepted and 147 rejected timepoints at four Newton iterations each, and the matrix load was 63% of the CPU. A looser vntol = 1e-5 and abstol = 1e-10 saved 4% there and was not followed. Device bypass skips devices whose terminals have not moved, and whole 288-clock copies of the same deck, run side by side on a machine shared with other simulations, compare as follows.
+
+| Setting | CPU a clock | Mean code | Start-up | Power | Gate stress over vdd | Lowest boost |
+|---|---|---|---|---|---|---|
+| reltol = 1e-3, Gear, the bench's | 9.1 s | 0.2500 FS | 5 clocks | 3.635 mW | 0.080 V | 2.564 V |
+| the same with bypass = 1 | 6.8 s | 0.2489 FS | 5 clocks | 3.633 mW | 0.184 V | 2.564 V |
+
+Bypass saved a quarter of the CPU and kept the mean code within one code step, but it more than doubled the gate stress, a row held at 0.1 V, so it was not taken. The bench's run time stays over its budget.
+
 **The settling bench keeps reltol = 1e-4.** At 1e-3 its settling error read 0.027% at tt and 0.048% at ff_cold against 0.0024% and 0.0004% at 1e-4 on the same deck, more than the 0.01 percentage points allowed.
 
 A second trial, on copies of the decks of `signoff sim signoff/vasmod.toml settling` (schematic, commit 55e1ff0, each run by hand in ngspice on one core of a loaded machine), gave these figures against the bench's own run.
