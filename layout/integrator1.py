@@ -357,6 +357,33 @@ ROW_WIDTH = 150.0
 TRACK = 0.7  # met3 channel and met4 spine pitch
 SPINE_GAP = 3.0  # from the nearest spine to the first device
 REGION_GAP = 10.0  # between regions, room for the wiring that joins them
+WIDE = 2.0  # track and spine pitch beside a settling-critical net
+ROW_TRACK, ROW_WIDE = 0.5, 1.0  # bottom-plate track pitch in the array's row channels, and beside u and x1
+# At the minimum pitch the long parallel runs put 50 to 70 fF between neighbours.
+CRITICAL = {"phi1d_boost", "phi2d_boost", "sample_p", "sample_n", "summing_p", "summing_n", "up", "un", "x1p", "x1n",
+            "inp", "inn", "sensep", "sensen", "out"}
+
+
+OUTER = 1.4  # spine and track pitch beside a DAC unit's outer plate
+
+
+def distances(nets, narrow=TRACK, wide=WIDE):
+    """Distance of each track from the first, wider beside a settling-critical net."""
+    def pitch(net):
+        if net in CRITICAL:
+            return wide
+        return max(narrow, OUTER) if net.endswith("_outer") and narrow == TRACK else narrow
+    place, distance = [], 0.0
+    for n, net in enumerate(nets):
+        if n:
+            distance += max(pitch(net), pitch(nets[n - 1]))
+        place.append(snap(distance))
+    return place
+
+
+def offsets(nets, narrow=TRACK, wide=WIDE):
+    """distances() by net, for tracks of distinct nets."""
+    return dict(zip(nets, distances(nets, narrow, wide)))
 
 OTA_PORTS = "inp inn outp outn sensep sensen vcm ibias phi1 phi1_b phi2 phi2_b phi1d_boost phi2d_boost vdd vss".split()
 # out between the supplies: beside phi it took 17 fF from phi1d on un against 9 fF on up
@@ -407,6 +434,12 @@ def ota_entries():
         nmos.append(("ota.split", {"a": f"first_{side}", "b": "first_cm"}))
     for side in "pn":
         nmos.append(("ota.zero", {"a": f"out{side}", "b": f"miller_{side}"}))
+    # the CMFB switches first, beside the spines, so that the boosted phases' tracks stay short
+    for side in "pn":
+        caps += [("ota.cmfb_switch", mos_nets(f"swap_out_{side}", "phi2d_boost", "vcm", "vss")),
+                 ("ota.cmfb_switch", mos_nets(f"swap_gate_{side}", "phi2d_boost", "ibias", "vss")),
+                 ("ota.cmfb_switch", mos_nets(f"swap_out_{side}", "phi1d_boost", f"sense{side}", "vss")),
+                 ("ota.cmfb_switch", mos_nets(f"swap_gate_{side}", "phi1d_boost", "cmfb", "vss"))]
     caps.append(("ota.reference_hold", {"top": "ibias", "bottom": "vdd"}))
     for side in "pn":
         caps.append(("ota.split_bypass", {"top": f"first_{side}", "bottom": "first_cm"}))
@@ -416,11 +449,6 @@ def ota_entries():
         caps.append(("ota.sense", {"top": f"sense{side}", "bottom": "cmfb"}))
     for side in "pn":
         caps.append(("ota.swap", {"top": f"swap_out_{side}", "bottom": f"swap_gate_{side}"}))
-    for side in "pn":
-        caps += [("ota.cmfb_switch", mos_nets(f"swap_out_{side}", "phi2d_boost", "vcm", "vss")),
-                 ("ota.cmfb_switch", mos_nets(f"swap_gate_{side}", "phi2d_boost", "ibias", "vss")),
-                 ("ota.cmfb_switch", mos_nets(f"swap_out_{side}", "phi1d_boost", f"sense{side}", "vss")),
-                 ("ota.cmfb_switch", mos_nets(f"swap_gate_{side}", "phi1d_boost", "cmfb", "vss"))]
     return [pmos, nmos, caps]
 
 
@@ -494,15 +522,24 @@ def dac_connect_entries():
 def dac_entries():
     """Rows of the DAC region: two code bits a row, each with its sel inverters and its p and n units, so
     that sel_a, sel_b and each unit's reference node stay in their row. The fixed units share the last row
-    with the connect gating."""
+    with the connect gating. Each row starts with its reset switches, next to the spines, which keeps the
+    phi1d_boost tracks short, and the last row with the phi2d_boost sense device."""
     rows = []
     for first in range(0, 8, 2):
-        row = []
+        units, sels = [], []
         for k in (first, first + 1):
-            row += sel_entries(k) + dac_unit_entries(f"dac_p{k}", f"sel_b{k}") + dac_unit_entries(f"dac_n{k}", f"sel_a{k}")
-        rows.append(row)
-    rows.append(dac_unit_entries("dac_p8", "vss") + dac_unit_entries("dac_n8", "vdd") + dac_connect_entries())
+            sels += sel_entries(k)
+            units += dac_unit_entries(f"dac_p{k}", f"sel_b{k}") + dac_unit_entries(f"dac_n{k}", f"sel_a{k}")
+        rows.append(resets_first(units + sels))
+    connect = dac_connect_entries()
+    rows.append(connect[:1] + resets_first(dac_unit_entries("dac_p8", "vss") + dac_unit_entries("dac_n8", "vdd"))
+                + connect[1:])
     return rows
+
+
+def resets_first(entries):
+    return ([entry for entry in entries if entry[0] == "dac.reset"]
+            + [entry for entry in entries if entry[0] != "dac.reset"])
 
 
 ARRAY_PORTS = (["sample_p", "sample_n", "summing_p", "summing_n", "up", "un", "x1p", "x1n"]
@@ -547,14 +584,15 @@ class Region:
             top = max(top, y0 + box.height())
         order = list(dict.fromkeys(net for net, _, _ in drops))
         base = top + 0.8
+        at = offsets(order)
         for net, px, py in drops:
-            ty = base + order.index(net) * TRACK
+            ty = base + at[net]
             self.cell.box("m2", px - 0.16, py, px + 0.16, ty + 0.2)
             self.cell.square("via2", px, ty, 0.2)
         for n, net in enumerate(order):
             xs = [px for each, px, _ in drops if each == net]
-            self.requests.append((block, net, base + n * TRACK, min(xs), max(xs), "m3"))
-        return base + len(order) * TRACK + 1.0, x
+            self.requests.append((block, net, base + at[net], min(xs), max(xs), "m3"))
+        return base + at[order[-1]] + TRACK + 1.0, x
 
     def rows(self, blocks, y=0.0, row_width=ROW_WIDTH):
         """Each block's devices in rows of about row_width."""
@@ -584,14 +622,15 @@ class Region:
         # unrelated met3 keeps 1.34 um from a MIM's capm (capm.11), so 1.14 um from its plate
         clear = 1.14
         slots = ["sample_p", "sample_n", "summing_p", "summing_n"]
-        channel = 2 * clear + len(slots) * TRACK - 0.3
+        slot_at = offsets(slots)
+        channel = 2 * clear + slot_at[slots[-1]] + 0.4
         codes = [["ring"] * columns for _ in range(rows)]
         for r in range(inner_rows):
             for c in range(inner_columns):
                 codes[r + 1][c + 1] = grid[r][c]
         bottoms = [[(cap_nets(code) or (None, "vss"))[1] for code in row] for row in codes]
-        tracks = max(len(set(row)) for row in bottoms)
-        row_channel = 0.55 + (tracks - 1) * 0.5 + 0.2 + clear
+        row_at = [offsets(list(dict.fromkeys(row)), ROW_TRACK, ROW_WIDE) for row in bottoms]
+        row_channel = 0.55 + max(max(at.values()) for at in row_at) + 0.2 + clear
         pitch_x, pitch_y = plate + channel, plate + row_channel
         column_users = {}
         for r in range(rows):
@@ -608,7 +647,7 @@ class Region:
                         self.cell.square("via3", cx, cy, 0.2)
                 # bottom plate down to its row track
                 stub_x = x + plate / 2
-                track_y = y - 0.55 - order.index(bottoms[r][c]) * 0.5
+                track_y = y - 0.55 - row_at[r][bottoms[r][c]]
                 self.cell.box("m3", stub_x - 0.2, track_y - 0.2, stub_x + 0.2, y)
                 self.cell.square("via2", stub_x, track_y, 0.2)
                 if nets is None:
@@ -616,24 +655,24 @@ class Region:
                     self.cell.box("m4", stub_x - 0.2, y - 0.7, stub_x + 0.2, y + 0.6)
                     self.cell.square("via3", stub_x, y - 0.45, 0.2)
                     continue
-                slot_x = x - clear - 0.2 - slots.index(nets[0]) * TRACK
+                slot_x = x - clear - 0.2 - slot_at[nets[0]]
                 stub_y = y + plate / 2
                 self.cell.box("m4", slot_x - 0.2, stub_y - 0.2, x + 0.6, stub_y + 0.2)
                 self.cell.square("via3", slot_x, stub_y, 0.2)
                 column_users.setdefault((slot_x, nets[0]), []).append(stub_y)
             for n, net in enumerate(order):
                 xs = [x0 + channel + c * pitch_x + plate / 2 for c in range(columns) if bottoms[r][c] == net]
-                self.requests.append(("array", net, snap(y - 0.55 - n * 0.5), min(xs), max(xs), "m2"))
+                self.requests.append(("array", net, snap(y - 0.55 - row_at[r][net]), min(xs), max(xs), "m2"))
         # column tracks up to the exit tracks above the array
         exit_base = y0 + row_channel + rows * pitch_y + 0.8
         for (slot_x, net), ys in column_users.items():
-            exit_y = exit_base + slots.index(net) * 0.5
+            exit_y = exit_base + slot_at[net]
             self.cell.box("m3", slot_x - 0.2, min(ys) - 0.2, slot_x + 0.2, exit_y + 0.2)
             self.cell.square("via2", slot_x, exit_y, 0.2)
         for n, net in enumerate(slots):
             xs = [slot_x for slot_x, each in column_users if each == net]
-            self.requests.append(("array", net, snap(exit_base + n * 0.5), min(xs), max(xs), "m2"))
-        return exit_base + len(slots) * 0.5 + 1.5
+            self.requests.append(("array", net, snap(exit_base + slot_at[net]), min(xs), max(xs), "m2"))
+        return exit_base + slot_at[slots[-1]] + 1.5
 
     def spines(self):
         """One met4 spine for each net that is a port or leaves its row, left of x = 0, and the tracks out to it.
@@ -642,7 +681,8 @@ class Region:
         for block, net, *_ in self.requests:
             blocks.setdefault(net, set()).add(block)
         spined = list(self.ports) + sorted(net for net, used in blocks.items() if len(used) > 1 and net not in self.ports)
-        place = {net: snap(-SPINE_GAP - 0.2 - n * TRACK) for n, net in enumerate(spined)}
+        at = offsets(spined)
+        place = {net: snap(-SPINE_GAP - 0.2 - at[net]) for net in spined}
         reach = {}
         for block, net, y, x_min, x_max, layer in self.requests:
             width = 0.4 if layer == "m3" else 0.3
@@ -727,24 +767,27 @@ class Core:
     def row(self, placed, above=False):
         """Regions side by side with a strip of their ports' stubs below them, or above them where their
         ports leave at the top (the array's top plates). placed: (region, {port: net}) left to right."""
-        count = sum(len(region.pins) for region, _ in placed)
+        stub_nets = [nets.get(port, port) for region, nets in placed for port in region.pins]
+        at = distances(stub_nets)
         # the stubs keep 1.34 um from a MIM at the region's edge (capm.11)
-        strip = count * TRACK + 2.0
+        strip = at[-1] + TRACK + 2.0
         height = max(region.bbox().height() for region, _ in placed)
         y = self.y if above else self.y + strip
-        stub_y = y + height + 1.5 if above else self.y + 0.5
+        stub_base = y + height + 1.5 if above else self.y + 0.5
+        stub_index = 0
         x = 0.0
         for region, nets in placed:
             dx, dy = self.place(region, x, y)
             for port, (px, low, high) in region.pins.items():
                 sx = snap(px + dx)
+                stub_y = stub_base + at[stub_index]
+                stub_index += 1
                 if above:
                     self.cell.box("m4", sx - 0.2, high + dy - 0.4, sx + 0.2, stub_y + 0.2)
                 else:
                     self.cell.box("m4", sx - 0.2, stub_y - 0.2, sx + 0.2, low + dy + 0.4)
                 self.cell.square("via3", sx, stub_y, 0.2)
                 self.stubs.append((nets.get(port, port), sx, snap(stub_y)))
-                stub_y += TRACK
             x += region.bbox().width() + REGION_GAP
         self.y += height + strip + REGION_GAP
 
@@ -752,7 +795,8 @@ class Core:
         """One labelled met4 spine a net, left of the regions, joined to the net's stubs."""
         nets = list(dict.fromkeys(net for net, _, _ in self.stubs))
         unused = [net for net in ports if net not in nets]
-        place = {net: snap(-SPINE_GAP - 0.2 - n * TRACK) for n, net in enumerate(nets + unused)}
+        at = offsets(nets + unused)
+        place = {net: snap(-SPINE_GAP - 0.2 - at[net]) for net in nets + unused}
         for net, x, y in self.stubs:
             sx = place[net]
             self.cell.box("m3", sx - 0.2, y - 0.2, x + 0.2, y + 0.2)
@@ -772,9 +816,9 @@ def build(layout):
     cells = {name: make(layout, parts) for name, make in REGIONS.items()}
     core = Core(layout)
     core.row([(cells["capacitor_array"], {})], above=True)
-    core.row([(cells["dac_switches"], {})])
     core.row([(cells["switches"], {})] + [(cells["bootstrap_switch"], BOOTSTRAP_NETS[side]) for side in "pn"])
     core.row([(cells["ota1"], OTA_NETS)])
+    core.row([(cells["dac_switches"], {})])
     core.spines(INTEGRATOR_PORTS)
     return core.cell, cells
 
