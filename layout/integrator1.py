@@ -434,17 +434,18 @@ def ota_entries():
         nmos.append(("ota.split", {"a": f"first_{side}", "b": "first_cm"}))
     for side in "pn":
         nmos.append(("ota.zero", {"a": f"out{side}", "b": f"miller_{side}"}))
-    # the CMFB switches first, beside the spines, so that the boosted phases' tracks stay short
+    # the first stage's capacitors first, then the CMFB switches, so that both the first stage's and the
+    # boosted phases' tracks stay short
+    for side in "pn":
+        caps.append(("ota.split_bypass", {"top": f"first_{side}", "bottom": "first_cm"}))
+    for side in "pn":
+        caps.append(("ota.miller", {"top": f"miller_{side}", "bottom": f"first_{side}"}))
     for side in "pn":
         caps += [("ota.cmfb_switch", mos_nets(f"swap_out_{side}", "phi2d_boost", "vcm", "vss")),
                  ("ota.cmfb_switch", mos_nets(f"swap_gate_{side}", "phi2d_boost", "ibias", "vss")),
                  ("ota.cmfb_switch", mos_nets(f"swap_out_{side}", "phi1d_boost", f"sense{side}", "vss")),
                  ("ota.cmfb_switch", mos_nets(f"swap_gate_{side}", "phi1d_boost", "cmfb", "vss"))]
     caps.append(("ota.reference_hold", {"top": "ibias", "bottom": "vdd"}))
-    for side in "pn":
-        caps.append(("ota.split_bypass", {"top": f"first_{side}", "bottom": "first_cm"}))
-    for side in "pn":
-        caps.append(("ota.miller", {"top": f"miller_{side}", "bottom": f"first_{side}"}))
     for side in "pn":
         caps.append(("ota.sense", {"top": f"sense{side}", "bottom": "cmfb"}))
     for side in "pn":
@@ -554,6 +555,7 @@ class Region:
         self.layout, self.ports, self.parts = layout, ports, parts
         self.cell = Cell(layout, name)
         self.requests = []  # (block, net, y, x_min, x_max, layer)
+        self.wide = WIDE
 
     def place(self, part, x, y):
         self.cell.cell.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(snap(x), snap(y))))
@@ -584,7 +586,7 @@ class Region:
             top = max(top, y0 + box.height())
         order = list(dict.fromkeys(net for net, _, _ in drops))
         base = top + 0.8
-        at = offsets(order)
+        at = offsets(order, wide=self.wide)
         for net, px, py in drops:
             ty = base + at[net]
             self.cell.box("m2", px - 0.16, py, px + 0.16, ty + 0.2)
@@ -681,7 +683,7 @@ class Region:
         for block, net, *_ in self.requests:
             blocks.setdefault(net, set()).add(block)
         spined = list(self.ports) + sorted(net for net, used in blocks.items() if len(used) > 1 and net not in self.ports)
-        at = offsets(spined)
+        at = offsets(spined, wide=self.wide)
         place = {net: snap(-SPINE_GAP - 0.2 - at[net]) for net in spined}
         reach = {}
         for block, net, y, x_min, x_max, layer in self.requests:
@@ -710,6 +712,8 @@ class Region:
 
 def ota1(layout, parts):
     region = Region(layout, "ota1", OTA_PORTS, parts)
+    # wider tracks here lengthened the first stage's nets more than they saved, and x1 no longer settled
+    region.wide = TRACK
     region.rows(ota_entries())
     return region.spines()
 
