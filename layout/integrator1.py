@@ -364,19 +364,12 @@ CRITICAL = {"phi1d_boost", "phi2d_boost", "sample_p", "sample_n", "summing_p", "
             "inp", "inn", "sensep", "sensen", "out"}
 
 
-OUTER = 1.4  # spine and track pitch beside a DAC unit's outer plate
-
-
 def distances(nets, narrow=TRACK, wide=WIDE):
     """Distance of each track from the first, wider beside a settling-critical net."""
-    def pitch(net):
-        if net in CRITICAL:
-            return wide
-        return max(narrow, OUTER) if net.endswith("_outer") and narrow == TRACK else narrow
     place, distance = [], 0.0
     for n, net in enumerate(nets):
         if n:
-            distance += max(pitch(net), pitch(nets[n - 1]))
+            distance += wide if net in CRITICAL or nets[n - 1] in CRITICAL else narrow
         place.append(snap(distance))
     return place
 
@@ -450,7 +443,7 @@ def ota_entries():
         caps.append(("ota.sense", {"top": f"sense{side}", "bottom": "cmfb"}))
     for side in "pn":
         caps.append(("ota.swap", {"top": f"swap_out_{side}", "bottom": f"swap_gate_{side}"}))
-    return [pmos, nmos, caps]
+    return [caps, pmos, nmos]
 
 
 def bootstrap_entries():
@@ -527,11 +520,10 @@ def dac_entries():
     phi1d_boost tracks short, and the last row with the phi2d_boost sense device."""
     rows = []
     for first in range(0, 8, 2):
-        units, sels = [], []
+        row = []
         for k in (first, first + 1):
-            sels += sel_entries(k)
-            units += dac_unit_entries(f"dac_p{k}", f"sel_b{k}") + dac_unit_entries(f"dac_n{k}", f"sel_a{k}")
-        rows.append(resets_first(units + sels))
+            row += sel_entries(k) + dac_unit_entries(f"dac_p{k}", f"sel_b{k}") + dac_unit_entries(f"dac_n{k}", f"sel_a{k}")
+        rows.append(resets_first(row))
     connect = dac_connect_entries()
     rows.append(connect[:1] + resets_first(dac_unit_entries("dac_p8", "vss") + dac_unit_entries("dac_n8", "vdd"))
                 + connect[1:])
