@@ -361,7 +361,7 @@ WIDE = 2.0  # track and spine pitch beside a settling-critical net
 ROW_TRACK, ROW_WIDE = 0.5, 1.0  # bottom-plate track pitch in the array's row channels, and beside u and x1
 # At the minimum pitch the long parallel runs put 50 to 70 fF between neighbours.
 CRITICAL = {"phi1d_boost", "phi2d_boost", "sample_p", "sample_n", "summing_p", "summing_n", "up", "un", "x1p", "x1n",
-            "inp", "inn", "sensep", "sensen", "out"}
+            "inp", "inn", "sensep", "sensen", "out", "phi1d", "phi1d_b", "phi", "phi_b"}
 
 
 def distances(nets, narrow=TRACK, wide=WIDE):
