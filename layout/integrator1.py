@@ -806,8 +806,8 @@ class Core:
 
 
 def build(layout):
-    """The core: the capacitor array at the bottom, then the DAC switches with the sel inverters, the switches
-    beside the two input switches, and OTA1."""
+    """The core: the capacitor array at the bottom, then the switches beside the two input switches, OTA1, and
+    the DAC switches with the sel inverters, so that the array's settling-critical nets do not pass the DAC."""
     parts = {}
     cells = {name: make(layout, parts) for name, make in REGIONS.items()}
     core = Core(layout)

@@ -174,6 +174,14 @@ The window at ff_cold gained 0.11 ns and stayed 0.23 ns short. Read from the ff_
 
 **The extracted core misses the settling bench's rows.** The settling bench was run on the extracted netlist of the complete drawing (`signoff sim signoff/vasmod.toml settling --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, with the drawn cell's layout key in a copy of the configuration, extracted, capacitance only). It read a settling error of 0.118% at tt, 0.308% at ss_cold and 0.343% at ff_cold, against 0.0024 to 0.0042% on the schematic, a lowest boosted level of 2.14 V at tt and 1.63 V at ss_cold against 2.31 V, a gate stress of vdd + 0.42 to 0.47 V on the phi1d booster's bottom-plate device, and a window of -0.66 ns at ff_cold. At ss_hot x1 had not settled by the end of the stretched phi2, so that run gave no figure. OTA1's gain and phase margins held (58.1 to 60.5 dB). The extraction holds 272 fF of wire on phi1d_boost and 171 fF on phi2d_boost, which the boosters' capacitors were not sized for, so r falls and the bottom plate is pulled further, and 206 to 244 fF on each summing and u node, where the estimates were 10 to 30 fF. The main configuration keeps the schematic until the core is drawn more compactly, with the boosted phases on short upper-metal runs, and the boosters are sized for the load that remains.
 
+**Where the first drawing's wire capacitance sat.** A connectivity pass in KLayout over the drawing of ed3f3af (met1 to met4, outside signoff) measured phi1d_boost at about 475 um of met3 row tracks across the five DAC rows, where each row's reset switches sat at its far end, 300 um of met2 drops and 440 um of met4 spines. Each sampling and summing plate had 300 to 500 um of met3 column tracks in the array, u and x1 about 400 um of met2 row tracks there, and each of these nets 200 to 250 um of the core's met4 spines. The p and n nets of a pair ran side by side 0.3 um apart in spines and tracks, which put 55 fF between phi1d_boost and phi2d_boost, 72 fF between the sampling plates, 67 fF between the summing nodes and 55 fF between x1p and x1n in the extraction.
+
+**First compaction trial, x1 unsettled at tt.** Commit 2e0abde drew every track and spine beside a settling-critical net (both boosted phases, the sampling and summing plates, u and x1) at a 2 um pitch instead of 0.7 um, and 1 um instead of 0.5 um in the array's row channels, the DAC plates' spines at 1.4 um, started each DAC row and OTA1's CMFB row with its boosted-phase switches, next to the spines, and set the DAC region above OTA1 so that the array's nets no longer cross it. `make extract` gave 131 fF on phi1d_boost, 102 fF on phi2d_boost, 152 to 159 fF on the summing nodes, 180 to 182 fF on the sampling plates, 165 fF on up and 193 to 197 fF on x1 (totals of ground and coupling capacitance). OTA1's own rows had widened, and its first stage's nets grew from 97 to 104 fF to 113 to 124 fF. The settling bench on this extracted netlist (`signoff sim` on a copy of signoff/vasmod.toml with the drawn cells' layout keys, `--samples 0`) gave no figure at tt, because x1 still moved 0.059 mV at the end of the stretched phi2, and at ff_cold an error of 0.144%, a boosted level of 2.50 V, a gate stress of vdd + 0.27 V and a window of -0.76 ns. OTA1's tracks went back to the narrow pitch.
+
+**Second trial, the sel tracks slowed the DAC driver.** In de9ba3a OTA1 kept its narrow pitch and its first-stage capacitors came before the CMFB switches, which brought its first-stage nets to 90 to 98 fF. Extracted, phi1d_boost held 147 fF, phi2d_boost 122 fF, the summing nodes 160 to 166 fF, u 165 to 177 fF and x1 214 to 217 fF. The settling bench read 0.061% at tt with a boosted level of 2.36 V, a stress of vdd + 0.24 V and a window of -0.08 ns, and 0.206%, 2.48 V, vdd + 0.31 V and -0.76 ns at ff_cold. The DAC driver's delay had grown from 0.59 to 0.72 ns at tt, because moving the reset switches to the front had also moved every sel inverter to the end of its row, which raised sel3 from 34 to 58 fF. Each row now keeps its sel inverters beside their units.
+
+**Third trial.** In 10452c5 OTA1's capacitor and CMFB row is its first row, next to its stubs, each DAC row has its resets first and then its code bits in the order of the first drawing, and the DAC plates' spines keep the narrow pitch. Extracted, phi1d_boost held 124 fF, phi2d_boost 98 fF, the summing nodes 166 to 170 fF, the sampling plates 177 to 179 fF, u 162 to 174 fF, x1 197 to 198 fF and sel3 41 fF, while the DAC plates rose from 63 to 115 fF to 103 to 188 fF, since their spines now pass OTA1. The settling bench read an error of 0.072% at tt, a boosted level of 2.39 V, a stress of vdd + 0.19 V and a window of -0.001 ns, and at ff_cold 0.099%, 2.51 V, vdd + 0.26 V and -0.70 ns. The input switches' phi1d and phi1d_b still held 126 and 104 fF, 47 fF of it between the two.
+
 ## Crossings of the ranges
 
 Each block's shortest bench ran once at the crossings that no corner of the lock holds, through `make crossings` (sweeps/crossings.toml, schematic, commit 55e1ff0): slow devices at -40 C and 1.62 V (ss_cold), fast devices at 85 C and 1.62 V (ff_hot_low), slow devices with low resistors and capacitors at -40 C and 1.62 V (ss_cold_low_rc), and fast devices with high ones at -40 C and 1.98 V (ff_cold_high_rc).
