@@ -548,6 +548,7 @@ class Region:
         self.cell = Cell(layout, name)
         self.requests = []  # (block, net, y, x_min, x_max, layer)
         self.wide = WIDE
+        self.local_first = False
 
     def place(self, part, x, y):
         self.cell.cell.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(snap(x), snap(y))))
@@ -577,6 +578,8 @@ class Region:
             x += box.width() + GAP
             top = max(top, y0 + box.height())
         order = list(dict.fromkeys(net for net, _, _ in drops))
+        if self.local_first:
+            order.sort(key=lambda net: 0 if net in CRITICAL or net.startswith("sel") else 2 if net in self.ports else 1)
         base = top + 0.8
         at = offsets(order, wide=self.wide)
         for net, px, py in drops:
@@ -724,6 +727,9 @@ def switches(layout, parts):
 
 def dac_switches(layout, parts):
     region = Region(layout, "dac_switches", DAC_PORTS, parts)
+    # the boosted phase and the sel ports, then the row's own nets, on the tracks nearest the devices: the
+    # DAC driver's delay grew with the sel and reference drops that crossed the port tracks
+    region.local_first = True
     # a row a block, each about as wide as the array
     region.rows(dac_entries(), row_width=1000.0)
     return region.spines()
