@@ -71,7 +71,7 @@ Every switch is kept away from mid-rail or has its gate boosted, because no kit 
 
 ## Layout
 
-The first-integrator core (OTA1 with its CMFB, the two bootstrapped input switches, Cs1, Ci1 and the 18 DAC units with their switches) is drawn by layout/integrator1.py from the kit's layers. OTA1's input pair is common-centroid with dummies, and Cs1, Ci1 and the DAC units share one common-centroid array of cap_mim_m3_1 units inside a dummy ring. The drawn cell is 274.6 by 576.1 um, 158,215 um^2 as signoff's LVS reports it. Tracks and spines beside the boosted phases, the sampling and summing plates, u, x1 and the input switches' phi1d and phi1d_b run at a 2 um pitch instead of 0.7 um, and the switches on the boosted phases sit at the start of their rows, next to the spines. signoff/integrator1.toml holds its DRC (Magic and the kit's KLayout deck), its LVS, a planted fault (one DAC unit's via left out, which LVS catches) and OTA1's gain on the extracted netlist at the four corners. The other benches still simulate the schematic, because on the extracted netlist the settling bench still misses the gate stress row, as doc/design-notes.md and signoff/pending say.
+The first-integrator core (OTA1 with its CMFB, the two bootstrapped input switches, Cs1, Ci1 and the 18 DAC units with their switches) is drawn by layout/integrator1.py from the kit's layers. OTA1's input pair is common-centroid with dummies, and Cs1, Ci1 and the DAC units share one common-centroid array of cap_mim_m3_1 units inside a dummy ring. The drawn cell is 274.6 by 569.7 um, 156,457 um^2 as signoff's LVS reports it. Tracks and spines beside the boosted phases, the sampling and summing plates, u, x1 and the input switches' phi1d and phi1d_b run at a 2 um pitch instead of 0.7 um, and the switches on the boosted phases sit at the start of their rows, next to the spines. signoff/integrator1.toml holds its DRC (Magic and the kit's KLayout deck), its LVS, a planted fault (one DAC unit's via left out, which LVS catches) and OTA1's gain on the extracted netlist at the four corners. The other benches still simulate the schematic, because on the extracted netlist the settling bench still misses the gate stress row, as doc/design-notes.md and signoff/pending say.
 
 ![The first-integrator core as drawn, written by layout/picture.py](doc/integrator1.png)
 
