@@ -184,7 +184,7 @@ The window at ff_cold gained 0.11 ns and stayed 0.23 ns short. Read from the ff_
 
 **Fourth trial.** b21458f draws the input switches' phi1d and phi1d_b at the wide pitch too, which took them to 78 and 61 fF. The rest held (phi1d_boost 125 fF, phi2d_boost 100 fF, summing nodes 169 to 172 fF, u 164 to 177 fF, x1 198 to 199 fF). The settling bench read an error of 0.069% at tt, a boosted level of 2.39 V, a stress of vdd + 0.19 V and a window of 0.034 ns, 0.101%, 2.51 V, vdd + 0.26 V and -0.68 ns at ff_cold, and 0.088%, 2.12 V, vdd + 0.19 V and 1.85 ns at ss_cold. The stress sits on the phi1d booster's bottom_in device at every corner. A run of the schematic at ff_cold on the same commit read a window of -0.34 ns with a DAC driver delay of 0.14 ns, against 0.46 ns extracted, so most of the extracted window's loss at ff_cold is the sel and reference nets of the DAC units, 13 to 22 fF each against estimates of 2 fF.
 
-**Fifth trial, the drawing kept.** 379b613 orders each DAC row's tracks with phi1d_boost and the sel ports nearest the devices, then the row's own nets, then the other ports, so that the sel and reference drops no longer cross the port tracks. Extracted, the sel inverters' outputs hold 12 to 14 fF, the reference nodes 14 to 16 fF, phi1d_boost 118 fF and phi2d_boost 99 fF, while the DAC plates read 113 to 198 fF. The settling bench read an error of 0.068% at tt, a boosted level of 2.40 V, a stress of vdd + 0.18 V and a window of 0.17 ns with a DAC driver delay of 0.50 ns, and 0.101%, 2.52 V, vdd + 0.24 V and -0.57 ns (driver 0.35 ns) at ff_cold. At ss_cold it read 0.086%, a boosted level of 2.14 V, which misses 2.31 V, vdd + 0.17 V and 2.10 ns. The core passes DRC, LVS, its via fault and OTA1's gain (58.2 dB at the lowest) in `signoff run signoff/integrator1.toml`. ss_hot was not run on any trial. The stress on the phi1d booster's bottom_in device stays, since its load is now the 95 fF of gates and parasitics it was sized for plus 118 fF of drawn wire while its 1.6 pF capacitor and 16 um bottom-plate pull-down are unchanged, so the booster is to be sized for that load before the layout key moves into the main configuration.
+**Fifth trial, the drawing kept.** 379b613 orders each DAC row's tracks with phi1d_boost and the sel ports nearest the devices, then the row's own nets, then the other ports, so that the sel and reference drops no longer cross the port tracks. Extracted, the sel inverters' outputs hold 12 to 14 fF, the reference nodes 14 to 16 fF, phi1d_boost 118 fF and phi2d_boost 99 fF, while the DAC plates read 113 to 198 fF. The settling bench read an error of 0.068% at tt, a boosted level of 2.40 V, a stress of vdd + 0.18 V and a window of 0.17 ns with a DAC driver delay of 0.50 ns, and 0.101%, 2.52 V, vdd + 0.24 V and -0.57 ns (driver 0.35 ns) at ff_cold. At ss_cold it read 0.086%, a boosted level of 2.14 V, which misses 2.31 V, vdd + 0.17 V and 2.10 ns. The core passes DRC, LVS, its via fault and OTA1's gain (58.2 dB at the lowest) in `signoff run signoff/integrator1.toml`. ss_hot was not run on any trial. The stress on the phi1d booster's bottom_in device stays, since its load is now the 95 fF of gates and parasitics it was sized for plus 118 fF of drawn wire, while its 1.6 pF capacitor and 16 um bottom-plate pull-down are unchanged, so the booster is to be sized for that load before the layout key moves into the main configuration.
 
 ## Crossings of the ranges
 
