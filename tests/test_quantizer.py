@@ -14,11 +14,11 @@ VDD = 1.8
 GRID = 0.05e-9
 EDGE = 0.1e-9
 RESOLUTION_CODES = 16  # the search stops at 1 mV, 16 DAC steps
-TOP_BIT = 9  # 2^9 DAC steps above the window bottom, the first trial at the ideal threshold
+TOP_BIT = 10  # 2^10 DAC steps above the window bottom, the first trial at the ideal threshold
 
 
 def window_bottom(comparator):
-    return 2 ** 14 + round((comparator - 3) * 3657.142857) - 512
+    return 2 ** 14 + round((comparator - 3) * 3657.142857) - 1024
 
 
 def search(trip, comparator):
@@ -198,7 +198,7 @@ def test_window_covers_a_failing_offset():
 @pytest.mark.parametrize("shift, edge", [(0.1, 1), (-0.1, -1)])
 def test_trip_outside_the_window_gives_the_edge(tmp_path, shift, edge):
     trips = list(TRIPS)
-    trips[5] += shift  # 100 mV past the window's edge
+    trips[5] += shift  # 100 mV from its trip, past the window's edge
     time, vectors, _ = synthetic(trips, UP, DOWN)
     figures = measure(read_rawfile(write_case(tmp_path / "outside.raw", time, vectors)), VDD)
     threshold = quantizer.ideal_threshold(5)
@@ -210,7 +210,7 @@ def test_trip_outside_the_window_gives_the_edge(tmp_path, shift, edge):
     assert figures["offset_steps_c4"] == pytest.approx(abs(SHARES[4]), abs=0.0025)
 
 
-@pytest.mark.parametrize("above_bottom", [0.3e-3, 63.8e-3])
+@pytest.mark.parametrize("above_bottom", [0.3e-3, 127.8e-3])
 def test_trip_past_the_last_trial_but_between_the_delay_steps(tmp_path, above_bottom):
     # every trial reads the same, but both delay steps move the latch as sent
     trips = list(TRIPS)

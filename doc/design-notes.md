@@ -162,7 +162,7 @@ The window at ff_cold gained 0.11 ns and stayed 0.23 ns short. Read from the ff_
 
 **The outermost comparator remembers its last decision.** In the CI run of ce45208 (`signoff run`, schematic, 30 ss_hot samples with the 1 mV search) comparator 0 held 0 at 1 mV above the trip point that its own search had just found in samples 5, 6, 9, 11, 15 and 19, and in sample 22 its decisions disagreed by 1.2 mV. The other six comparators moved their latches at every delay step. A difference of about 1 mV at y is 0.2 mV at the comparator's gates, so the latch or the threshold nodes of the outermost network keep some charge of the previous decision. The cause is not found yet.
 
-**The search window sits on the DAC codes.** In the same run five samples read a comparator at the window's edge, 0.14 steps, and in sample 17 two neighbouring comparators did so at once, which points to the integrators' offsets moving y against the codes (about 24 mV in a sample run by hand) more than to the comparators. The other 24 samples read 0.016 to 0.087 steps. The window is to be widened to 128 mV, one more decision a comparator, before the comparators are changed for the offset row.
+**The search window sits on the DAC codes.** In the same run five samples read a comparator at the window's edge, 0.14 steps, and in sample 17 two neighbouring comparators did so at once, which points to the integrators' offsets moving y against the codes (about 24 mV in a sample run by hand) more than to the comparators. The other 24 samples read 0.016 to 0.087 steps. The window is now 128 mV, 64 mV either side of the ideal threshold, with seven search decisions a comparator in place of six. This changes the measurement only, and no run of the bench with it is recorded in this paragraph.
 
 ## Layout
 
