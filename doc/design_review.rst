@@ -248,3 +248,15 @@ input switch at ss_cold, ss_hot and ff_cold, and the settling bench at ff_cold a
      - Show the x swing with these devices in the whole circuit's overstress scope, or
        bootstrap them too.
      - modulator_gate_overstress in the modulator bench (run now)
+   * - Q6
+     - Found after that review, not by it. The comparators' kickback pulls the top plates
+       down by 0.3 to 0.6 V as they decide, and the threshold nodes, held by a PMOS at
+       vrefp on one side and an NMOS at vrefn on the other, gave way unequally. The trips
+       moved inward by up to 0.134 steps at tt with no mismatch.
+     - high
+     - An architecture change of the threshold path, not yet reviewed by anyone outside
+       it. The drivers of the trial levels turn off at phi1d's fall, so the threshold
+       nodes float like the bottom plates while the comparators decide, and a dummy of
+       half the released device takes back its channel charge.
+     - quantizer bench at every corner, quantizer_systematic_trip (run at tt, ss_cold,
+       ff_cold and ff_cold_high_rc, not yet at ss_hot)

@@ -164,6 +164,34 @@ The window at ff_cold gained 0.11 ns and stayed 0.23 ns short. Read from the ff_
 
 **The search window sits on the DAC codes.** In the same run five samples read a comparator at the window's edge, 0.14 steps, and in sample 17 two neighbouring comparators did so at once, which points to the integrators' offsets moving y against the codes (about 24 mV in a sample run by hand) more than to the comparators. The other 24 samples read 0.016 to 0.087 steps. The window is now 128 mV, 64 mV either side of the ideal threshold, with seven search decisions a comparator in place of six. This changes the measurement only, and no run of the bench with it is recorded in this paragraph.
 
+**The threshold nodes gave way unequally under the comparators' kickback.** With the 128 mV window, `signoff sim signoff/vasmod.toml quantizer --corner tt --samples 0` (schematic, commit 3195222, no mismatch) read 0.134 steps, with trips of -655.2, -443.6 and -225.1 mV against -685.7, -457.1 and -228.6 mV, inward by 30.5, 13.5 and 3.5 mV, close to the square of the distance from zero. A scratch deck of the quantizer alone (the configuration's tt models and cells, ideal u and x through 200 ohm and 1 pF, y held at the ideal thresholds of comparators 0 to 3 for two clocks each, run directly in ngspice on the cell of that commit) showed why. As a comparator decides, its input pair pulls both top plates down by 0.3 to 0.6 V within 2 ns, since their bottom plates float. The threshold nodes follow through their units, and at comparator 0 the node held by a PMOS at vrefp fell 81 mV while the one held by an NMOS at vrefn fell 61 mV and recovered sooner. The inputs of comparator 0 went from +0.24 mV before the decision to -3.8 mV 0.5 ns into it, so it read 0 at its own ideal threshold. The latch, the summing network's reset and the threshold latch played no part: comparator 3, whose units all sit at vss, kept 0.000 mV.
+
+Three ways of letting the threshold nodes float like the bottom plates while the comparators decide were tried in the scratch deck, with the input difference of comparator 0 at its ideal threshold as the figure.
+
+| Trial | tt, before the decision | tt, 0.5 ns into it | ss_cold, before the decision |
+|---|---|---|---|
+| Drivers held through the decision (as before) | +0.24 mV | -3.79 mV | +0.44 mV, -1.44 mV at 0.5 ns |
+| Enable switches in series with each driver, opened at phi1d's fall | +0.80 mV | +1.05 mV | -8.8 mV, thresholds 54 mV short |
+| Drivers turned off at phi1d's fall through their gates | +1.41 mV | +1.04 mV | +2.11 mV |
+| The same, with a dummy of half the released device | +0.10 mV at the strobe | -0.04 mV | +0.06 mV at 0.5 ns |
+
+The series switches halved the drive and left the threshold nodes unsettled at ss_cold. Turning the drivers off through their gates keeps their strength, but the released NMOS put 2.6 mV of channel charge on its node against 0.4 mV from the PMOS, an outward error of about 5 mV at y. The cell now turns off each driver of a trial level at phi1d's fall, 0.4 ns before the comparators' clock at tt, through take (trial while phi1d is high) and take_b, and a dummy of half its width on the node turns on after it. The NMOS dummies are driven from an inverter after take, because on take_b they turned on before their switch let go. The released NMOS is 0.84 um, twice a minimum dummy. This is the third design attempt on the comparator offset, and it changes the threshold path of the quantizer's architecture, which was driven through the decision.
+
+`signoff sim signoff/vasmod.toml quantizer --corner tt,ss_cold --samples 0` (schematic, commit 1e2bf2b, no mismatch) read as follows.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| largest trip error | 0.0067 steps | 0.0023 steps |
+| trips of comparators 0, 1 and 2 | -684.2, -456.6, -228.1 mV | -685.2, -457.6, -229.1 mV |
+| slowest delay at 1 mV | 2.59 ns | 3.53 ns |
+| gate stress over vdd in the u bootstraps | 0.075 V | 0.082 V |
+
+`signoff sim sweeps/crossings.toml quantizer --corner ff_cold_high_rc --samples 0` (schematic, commit 1e2bf2b) read 0.0156 steps, with trips of -682.2, -455.6 and -228.0 mV on the negative side and their mirror on the positive side, a slowest delay of 1.71 ns and a gate stress of vdd + 0.078 V. Before the change it read over 0.14 steps, with comparators 0 and 6 outside the 64 mV window. What is left there still grows with the square of the distance from zero, 3.6 mV inward at comparator 0, so the NMOS dummies, which turn on one inverter after their switches let go, come late at the fast corner.
+
+Before the change the same corners read 0.134 steps and 2.59 ns at tt (commit 3195222) and 0.068 steps and 3.53 ns at ss_cold (crossings run of 689e2e2, 64 mV window), so the delays held. The earlier note that put the systematic error on the release of the u switches is superseded. The ss_hot corner and the 30 ss_hot samples were not run on this commit, and the memory of comparator 0 was not looked into in a run. The scratch decks are not part of the project.
+
+A sample cost 957 s of analysis at tt and 1,170 s at ss_cold, one core each, on a machine where other workers ran four to six simulations at the same time. No ss_hot sample was timed and the run time was not cut.
+
 ## Layout
 
 **Via landings under the minimum area.** Where a met2 track met a met4 spine, the met3 landing was 0.4 by 0.4 um, under the 0.24 um^2 minimum (met3.6), which gave 162 errors in Magic and 54 in the kit's KLayout deck. The spines are 0.7 um apart, so the landing stays 0.4 um wide and is now 0.62 um long.
