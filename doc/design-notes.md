@@ -186,6 +186,8 @@ The series switches halved the drive and left the threshold nodes unsettled at s
 | slowest delay at 1 mV | 2.59 ns | 3.53 ns |
 | gate stress over vdd in the u bootstraps | 0.075 V | 0.082 V |
 
+`signoff sim signoff/vasmod.toml quantizer --corner ff_cold --samples 0` (schematic, commit 1e2bf2b) read 0.0155 steps, comparator 0's trip at -682.2 mV, a slowest delay of 1.70 ns and a gate stress of vdd + 0.079 V, in 1,018 s of analysis. Before the change ff_cold read over 0.14 steps (commit 54b8380, 32 mV window).
+
 `signoff sim sweeps/crossings.toml quantizer --corner ff_cold_high_rc --samples 0` (schematic, commit 1e2bf2b) read 0.0156 steps, with trips of -682.2, -455.6 and -228.0 mV on the negative side and their mirror on the positive side, a slowest delay of 1.71 ns and a gate stress of vdd + 0.078 V. Before the change it read over 0.14 steps, with comparators 0 and 6 outside the 64 mV window. What is left there still grows with the square of the distance from zero, 3.6 mV inward at comparator 0, so the NMOS dummies, which turn on one inverter after their switches let go, come late at the fast corner.
 
 Before the change the same corners read 0.134 steps and 2.59 ns at tt (commit 3195222) and 0.068 steps and 3.53 ns at ss_cold (crossings run of 689e2e2, 64 mV window), so the delays held. The earlier note that put the systematic error on the release of the u switches is superseded. The ss_hot corner and the 30 ss_hot samples were not run on this commit, and the memory of comparator 0 was not looked into in a run. The scratch decks are not part of the project.
