@@ -4,8 +4,8 @@
 * With clk rising at 0 and falling at 25 ns:
 *   phi1   rises at 16 tau, falls at clk fall
 *   phi1d  rises at 18 tau, falls at clk fall + 2 tau
-*   phi2   rises at clk fall + 21 tau, falls at 13 tau
-*   phi2d  rises at clk fall + 23 tau, falls at 15 tau
+*   phi2   rises at clk fall + 23 tau, falls at 13 tau
+*   phi2d  rises at clk fall + 25 tau, falls at 15 tau
 *   strobe rises at clk fall + tau, falls at clk fall + 20 tau
 * Each phase is the NAND of two taps followed by the same driver, so the
 * NAND and driver delays cancel out of the gaps. The boosted phases cross vdd/2
@@ -29,7 +29,7 @@ XMck_p ck clk_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=2
 + ad=0.4872 as=0.9744 pd=3.94 ps=7.88
 * twice the NMOS for equal edges
 
-* delay line, s1 to s23 (odd taps are inverted)
+* delay line, s1 to s25 (odd taps are inverted)
 Xs1 ck s1 vdd vss clockgen_stage
 Xs2 s1 s2 vdd vss clockgen_stage
 Xs3 s2 s3 vdd vss clockgen_stage
@@ -53,12 +53,15 @@ Xs20 s19 s20 vdd vss clockgen_stage
 Xs21 s20 s21 vdd vss clockgen_stage
 Xs22 s21 s22 vdd vss clockgen_stage
 Xs23 s22 s23 vdd vss clockgen_stage
+Xs24 s23 s24 vdd vss clockgen_stage
+Xs25 s24 s25 vdd vss clockgen_stage
+* s24 and s25 widen g1 for the comparators' gated clock at the fast corner
 
 * phase decoding, active low
 Xnand_phi1 ck s16 phi1_n vdd vss clockgen_nand
 Xnand_phi1d s2 s18 phi1d_n vdd vss clockgen_nand
-Xnand_phi2 s21 s13 phi2_n vdd vss clockgen_nand
-Xnand_phi2d s23 s15 phi2d_n vdd vss clockgen_nand
+Xnand_phi2 s23 s13 phi2_n vdd vss clockgen_nand
+Xnand_phi2d s25 s15 phi2d_n vdd vss clockgen_nand
 Xnand_strobe s1 s20 strobe_n vdd vss clockgen_nand
 
 * switch drivers
@@ -76,7 +79,7 @@ Xdrive_strobe strobe_n strobe vdd vss clockgen_strobe_driver
 Xck_late1 ck ck_late1 vdd vss clockgen_gate_inverter
 Xck_late2 ck_late1 ck_late vdd vss clockgen_gate_inverter
 Xnand_boost1 ck_late s18 boost1_n vdd vss clockgen_nand
-Xnand_boost2 s23 s13 boost2_n vdd vss clockgen_nand
+Xnand_boost2 s25 s13 boost2_n vdd vss clockgen_nand
 Xboost_phi1d boost1_n phi1d_boost vcm vdd vss clockgen_booster
 Xboost_phi2d boost2_n phi2d_boost vcm vdd vss clockgen_booster
 
