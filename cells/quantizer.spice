@@ -14,11 +14,20 @@ cwire_x1n x1n vss 15f ; wire estimate
 cwire_x2p x2p vss 15f ; wire estimate
 cwire_x2n x2n vss 15f ; wire estimate
 
-* The u samplers have a bootstrapped gate a side. It falls with phi1d, after Cs1 has
-* sampled, and the comparators decide only once both gates are down, so that no
-* bottom-plate switch lets go while they integrate.
-xbootstrap_p up gate_up phi1d phi1d_b gate_low_p vdd vss quantizer_bootstrap
-xbootstrap_n un gate_un phi1d phi1d_b gate_low_n vdd vss quantizer_bootstrap
+* The u samplers have a bootstrapped gate a side. It falls at the strobe, after phi1 has
+* opened Cs1's bottom plate, and the comparators decide only once both gates are down, so
+* that no bottom-plate switch lets go while they integrate. Released with phi1d, the gates
+* came down 0.3 ns after the strobe at ff_cold, and the decision left g1.
+xstrobe_b strobe strobe_b vdd vss quantizer_inverter
+xrelease_na release_b phi1d release_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair
+xrelease_nb release_mid strobe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+xrelease_pa release_b phi1d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pair
+xrelease_pb release_b strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same, the release edge
+cwire_strobe_b strobe_b vss 3f ; wire estimate
+cwire_release_mid release_mid vss 2f ; wire estimate
+cwire_release_b release_b vss 6f ; wire estimate, to both bootstraps
+xbootstrap_p up gate_up phi1d release_b gate_low_p vdd vss quantizer_bootstrap
+xbootstrap_n un gate_un phi1d release_b gate_low_n vdd vss quantizer_bootstrap
 xstrobe strobe gate_low_p gate_low_n decide vdd vss quantizer_strobe
 
 * Each network holds 3 threshold units per side. For comparator c, j = c - 3 of them
