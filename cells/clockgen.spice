@@ -2,10 +2,10 @@
 * clocked by clk, so the gaps scale with the corner as the delays do.
 * Stage delay tau is about 0.22 ns at typical, 0.62 to 1.7 times that over the corners.
 * With clk rising at 0 and falling at 25 ns:
-*   phi1   rises at 16 tau, falls at clk fall
-*   phi1d  rises at 18 tau, falls at clk fall + 2 tau
-*   phi2   rises at clk fall + 23 tau, falls at 13 tau
-*   phi2d  rises at clk fall + 25 tau, falls at 15 tau
+*   phi1   rises at 18 tau, falls at clk fall
+*   phi1d  rises at 20 tau, falls at clk fall + 2 tau
+*   phi2   rises at clk fall + 23 tau, falls at 15 tau
+*   phi2d  rises at clk fall + 25 tau, falls at 17 tau
 *   strobe rises at clk fall + tau, falls at clk fall + 20 tau
 * Each phase is the NAND of two taps followed by the same driver, so the
 * NAND and driver delays cancel out of the gaps. The boosted phases cross vdd/2
@@ -55,13 +55,14 @@ Xs22 s21 s22 vdd vss clockgen_stage
 Xs23 s22 s23 vdd vss clockgen_stage
 Xs24 s23 s24 vdd vss clockgen_stage
 Xs25 s24 s25 vdd vss clockgen_stage
-* s24 and s25 widen g1 for the comparators' gated clock at the fast corner
+* s24 and s25 widen g1 for the comparators' gated clock at the fast corner. phi2 keeps
+* its width, and phi1 gives up the two stages.
 
 * phase decoding, active low
-Xnand_phi1 ck s16 phi1_n vdd vss clockgen_nand
-Xnand_phi1d s2 s18 phi1d_n vdd vss clockgen_nand
-Xnand_phi2 s23 s13 phi2_n vdd vss clockgen_nand
-Xnand_phi2d s25 s15 phi2d_n vdd vss clockgen_nand
+Xnand_phi1 ck s18 phi1_n vdd vss clockgen_nand
+Xnand_phi1d s2 s20 phi1d_n vdd vss clockgen_nand
+Xnand_phi2 s23 s15 phi2_n vdd vss clockgen_nand
+Xnand_phi2d s25 s17 phi2d_n vdd vss clockgen_nand
 Xnand_strobe s1 s20 strobe_n vdd vss clockgen_nand
 
 * switch drivers
@@ -78,8 +79,8 @@ Xdrive_strobe strobe_n strobe vdd vss clockgen_strobe_driver
 * after phi1d and the quantizer's outer trips moved out by up to 52 mV at tt.
 Xck_late1 ck ck_late1 vdd vss clockgen_gate_inverter
 Xck_late2 ck_late1 ck_late vdd vss clockgen_gate_inverter
-Xnand_boost1 ck_late s18 boost1_n vdd vss clockgen_nand
-Xnand_boost2 s25 s13 boost2_n vdd vss clockgen_nand
+Xnand_boost1 ck_late s20 boost1_n vdd vss clockgen_nand
+Xnand_boost2 s25 s15 boost2_n vdd vss clockgen_nand
 Xboost_phi1d boost1_n phi1d_boost vcm vdd vss clockgen_booster
 Xboost_phi2d boost2_n phi2d_boost vcm vdd vss clockgen_booster
 
