@@ -23,7 +23,7 @@ xstrobe_b_p strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 a
 xrelease_na release_b phi1d release_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair
 xrelease_nb release_mid strobe_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same
 xrelease_pa release_b phi1d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pair
-xrelease_pb release_b strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; the release edge, about 20 fF of bootstrap logic in 0.05 ns; at 1 um it took 0.19 ns after the strobe
+xrelease_pb release_b strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; the release edge, about 20 fF of bootstrap logic
 cwire_strobe_b strobe_b vss 3f ; wire estimate
 cwire_release_mid release_mid vss 2f ; wire estimate
 cwire_release_b release_b vss 6f ; wire estimate, to both bootstraps

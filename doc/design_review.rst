@@ -191,8 +191,9 @@ the fix that went in and the run that covers it.
        27 fC from up at Cs1's sampling instant, or landed on a floating up during the
        decision.
      - medium
-     - One bootstrap a side, released with phi1d after phi1's fall, whose pull-downs wait
-       until its gate is down. The comparators' strobe waits until both gates are down.
+     - One bootstrap a side, released at the strobe after phi1's fall and before phi1d's,
+       whose pull-downs wait until its gate is down. The comparators' strobe waits until
+       both gates are down.
      - quantizer bench with its real drive (run now), the model's -3 dBFS run (later)
 
 The quantizer's change for R5 and R10 (its own u bootstraps, a comparator clock held until
@@ -226,9 +227,10 @@ input switch at ss_cold, ss_hot and ff_cold, and the settling bench at ff_cold a
      - high
      - The bench now adds the quantizer's own delay of its comparator clock, measured in
        the same run. A faster gating chain after the u samplers' gates reached only
-       -0.23 ns and overstressed the strobe driver, so it was not kept. The u samplers
-       are to be released earlier in g1. Not built yet.
-     - window in the settling bench (run now, unmet at ff_cold, in signoff/pending)
+       -0.23 ns and overstressed the strobe driver, so it was not kept. g1 is now two
+       delay stages longer, taken from phi1, and the u samplers are released at the
+       strobe, which gives 0.095 ns at ff_cold.
+     - window in the settling bench (run now)
    * - Q3
      - The threshold latch's node held_b undershoots to -0.14 V at ss_cold, vdd + 0.14 V
        on its driver.
@@ -239,7 +241,8 @@ input switch at ss_cold, ss_hot and ff_cold, and the settling bench at ff_cold a
      - The gated clock comes 1.22 to 1.28 ns after the strobe at the slow corners, so at
        ss_hot a comparator decides 1 mV in about 4 ns of the 5 ns allowed.
      - low
-     - The same faster gating as Q2.
+     - The u samplers' release at the strobe of Q2, which brings the gated clock to 0.85
+       ns after the strobe at the slow corners. The quantizer bench has not been rerun on it.
      - quantizer bench, delay_ns in the ss_hot samples (run now)
    * - Q5
      - The summers' x1 and x2 samplers stay on phi1d_boost, so an integrator output below

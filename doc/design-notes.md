@@ -48,6 +48,17 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **An OTA's offset railed x1 in mismatch samples.** With the summing nodes held at vcmi for the operating point, x1 started at -1.4 V, which gave 0.54% error and two of three samples unsettled. The settling deck now starts x1 and x2 at vcm with .ic.
 
+**The comparators' gated clock left g1 at ff_cold.** The quantizer holds its comparators' clock until both u samplers' gates are down, and with the gates released by phi1d the window read -0.343 ns at ff_cold in the CI run of ce45208. A faster gating logic alone reached -0.228 ns, as the Quantizer section records. Four more trials were run with `signoff sim signoff/vasmod.toml settling --corner C --samples 0` on the schematic, each on its own commit.
+
+| Trial | Commit | Corners | Window | Gating | g1 | phi1, phi2 at ss_cold |
+|---|---|---|---|---|---|---|
+| g1 two delay stages longer, phi2 rising at clk fall + 23 tau | 50ce2b2 | ff_cold | -0.072 ns | 0.595 ns | 3.70 ns | not run |
+| and the u samplers released at the strobe through minimum logic | 7dc2abc | ff_cold | -0.037 ns | 0.560 ns | 3.70 ns | not run |
+| and that logic sized for the release edge | 9381f3d | ff_cold, tt, ss_hot, ss_cold | 0.098, 1.199, 2.931, 3.857 ns | 0.418 to 0.847 ns | 3.70 to 9.92 ns | 18.62, 20.20 ns |
+| and phi2's fall moved two stages later, so that phi1 gives up the two stages | 31c5a25 | ff_cold, tt, ss_hot, ss_cold | 0.095, 1.188, 2.922, 3.850 ns | 0.418 to 0.847 ns | 3.69 to 9.91 ns | 17.88, 20.94 ns |
+
+The g1 trial gained 0.27 ns at ff_cold and no more, because tau is shortest there. Released at the strobe through a minimum inverter and a 1 um NAND, release_b rose only 0.19 ns after the strobe, because a 1 um PMOS carried 20 fF of bootstrap logic. With a 4 um PMOS on that edge it rises 0.08 ns after the strobe at ff_cold and 0.11 ns at tt, the gates pass 0.5 V 0.16 and 0.22 ns after the strobe, and the comparators' clock follows at 0.42 and 0.58 ns. The third trial shortened phi2 to 20.20 ns at ss_cold, under the plan's 20.5 ns, so in the fourth phi1 and phi1d rise two stages later with phi2's and phi2d's fall, and phi2 keeps its width. Read from the ff_cold and tt rawfiles of 9381f3d, phi1 falls 0.16 and 0.28 ns before the strobe, so the u samplers' gates pass 0.5 V 0.32 and 0.50 ns after phi1 falls and 0.14 and 0.23 ns before phi1d falls, away from Cs1's sampling instant and from the decision. The fourth trial is the cell kept. Every settling row held in it at the four corners, with errors of 0.00006% to 0.0044% against 0.5%, a gate stress of 0.076 to 0.092 V over vdd and a lowest boosted level of 2.363 V at ss_cold. The quantizer bench and the whole-circuit bench were not run on it.
+
 ## Integrators and the whole circuit
 
 **The first integrator's offset leaves the headroom.** The settling bench takes the input-referred offset from the settled x1 of its stretched run, where u - v is -4U, +4U and -4U in turn. In `signoff sim signoff/vasmod.toml settling --corner ss_hot --samples 30` (schematic, commit 07a2fcf) it read a mean of +2.5 mV and a sigma of 16.8 mV differential, from -35.3 to +35.6 mV, so 3 sigma is about 50 mV or 0.063 of full scale. An ideal loop of the difference equations in a scratch Python script, outside the project, gave an SQNR at -3 dBFS of 62.6 dB with no offset, 62.0 to 63.2 dB at 50 mV of either sign and 61.4 to 62.1 dB at 150 mV, lost about 2 dB at 200 mV and collapsed at 300 mV, where the quantizer overloads. In the CI run of commit d05a1a1, with the repaired switch drive, the same 30 samples read a sigma of 14.6 mV, from -29.0 to +25.2 mV. The offset was therefore not reduced. Its 3 sigma of both signs is a case of the model.
