@@ -242,7 +242,8 @@ input switch at ss_cold, ss_hot and ff_cold, and the settling bench at ff_cold a
        ss_hot a comparator decides 1 mV in about 4 ns of the 5 ns allowed.
      - low
      - The u samplers' release at the strobe of Q2, which brings the gated clock to 0.85
-       ns after the strobe at the slow corners. The quantizer bench has not been rerun on it.
+       ns after the strobe at the slow corners. With no mismatch at ss_hot the delay fell
+       from 4.09 to 3.61 ns. The 30 samples have not been rerun on it.
      - quantizer bench, delay_ns in the ss_hot samples (run now)
    * - Q5
      - The summers' x1 and x2 samplers stay on phi1d_boost, so an integrator output below

@@ -57,7 +57,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 | and that logic sized for the release edge | 9381f3d | ff_cold, tt, ss_hot, ss_cold | 0.098, 1.199, 2.931, 3.857 ns | 0.418 to 0.847 ns | 3.70 to 9.92 ns | 18.62, 20.20 ns |
 | and phi2's fall moved two stages later, so that phi1 gives up the two stages | 31c5a25 | ff_cold, tt, ss_hot, ss_cold | 0.095, 1.188, 2.922, 3.850 ns | 0.418 to 0.847 ns | 3.69 to 9.91 ns | 17.88, 20.94 ns |
 
-The g1 trial gained 0.27 ns at ff_cold and no more, because tau is shortest there. Released at the strobe through a minimum inverter and a 1 um NAND, release_b rose only 0.19 ns after the strobe, because a 1 um PMOS carried 20 fF of bootstrap logic. With a 4 um PMOS on that edge it rises 0.08 ns after the strobe at ff_cold and 0.11 ns at tt, the gates pass 0.5 V 0.16 and 0.22 ns after the strobe, and the comparators' clock follows at 0.42 and 0.58 ns. The third trial shortened phi2 to 20.20 ns at ss_cold, under the plan's 20.5 ns, so in the fourth phi1 and phi1d rise two stages later with phi2's and phi2d's fall, and phi2 keeps its width. Read from the ff_cold and tt rawfiles of 9381f3d, phi1 falls 0.16 and 0.28 ns before the strobe, so the u samplers' gates pass 0.5 V 0.32 and 0.50 ns after phi1 falls and 0.14 and 0.23 ns before phi1d falls, away from Cs1's sampling instant and from the decision. The fourth trial is the cell kept. Every settling row held in it at the four corners, with errors of 0.00006% to 0.0044% against 0.5%, a gate stress of 0.076 to 0.092 V over vdd and a lowest boosted level of 2.363 V at ss_cold. The quantizer bench and the full whole-circuit bench were not run on it. A 10-clock copy of the whole-circuit bench's ss_cold deck (from `signoff sim signoff/vasmod.toml modulator --corner ss_cold --samples 0`, schematic, with the clock generator of 31c5a25, run by hand in ngspice on one core in 128 s) read the start-up stress on the bench's device scope as before, vdd + 0.391 V on summer 6's x1 sampler in the first clock against 0.379 V, 0.123 V on the second integrator's track switch in the second, and at most 0.084 V in clocks 3 to 10, with the common mode of x1 at 0.71, 0.75, 0.82 and 0.86 V at the first four clock edges.
+The g1 trial gained 0.27 ns at ff_cold and no more, because tau is shortest there. Released at the strobe through a minimum inverter and a 1 um NAND, release_b rose only 0.19 ns after the strobe, because a 1 um PMOS carried 20 fF of bootstrap logic. With a 4 um PMOS on that edge it rises 0.08 ns after the strobe at ff_cold and 0.11 ns at tt, the gates pass 0.5 V 0.16 and 0.22 ns after the strobe, and the comparators' clock follows at 0.42 and 0.58 ns. The third trial shortened phi2 to 20.20 ns at ss_cold, under the plan's 20.5 ns, so in the fourth phi1 and phi1d rise two stages later with phi2's and phi2d's fall, and phi2 keeps its width. Read from the ff_cold and tt rawfiles of 9381f3d, phi1 falls 0.16 and 0.28 ns before the strobe, so the u samplers' gates pass 0.5 V 0.32 and 0.50 ns after phi1 falls and 0.14 and 0.23 ns before phi1d falls, away from Cs1's sampling instant and from the decision. The fourth trial is the cell kept. Every settling row held in it at the four corners, with errors of 0.00006% to 0.0044% against 0.5%, a gate stress of 0.076 to 0.092 V over vdd and a lowest boosted level of 2.363 V at ss_cold. `signoff sim signoff/vasmod.toml quantizer --corner ss_hot --samples 0` (schematic, no mismatch) on 31c5a25 and on the cells of ed3f3af read a delay of 3.613 ns against 4.090 ns, an offset of 0.0067 steps for both, every trip within 0.01 mV of the other run's, and a bootstrap stress of vdd + 0.070 V against 0.073 V. The quantizer's 30 mismatch samples and the full whole-circuit bench were not run on it. A 10-clock copy of the whole-circuit bench's ss_cold deck (from `signoff sim signoff/vasmod.toml modulator --corner ss_cold --samples 0`, schematic, with the clock generator of 31c5a25, run by hand in ngspice on one core in 128 s) read the start-up stress on the bench's device scope as before, vdd + 0.391 V on summer 6's x1 sampler in the first clock against 0.379 V, 0.123 V on the second integrator's track switch in the second, and at most 0.084 V in clocks 3 to 10, with the common mode of x1 at 0.71, 0.75, 0.82 and 0.86 V at the first four clock edges.
 
 ## Integrators and the whole circuit
 
