@@ -57,10 +57,10 @@ cwire_untake untake vss 10f ; wire estimate, to six dummies
 * comparator 0, trip at y = -6U
 xsummer0 up un x1p x1n x2p x2n vcm threshold_p0 threshold_p0 threshold_p0 threshold_n0 threshold_n0 threshold_n0
 + top_p0 top_n0 gate_up gate_un phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
-xrefp_p0 threshold_p0 take_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns, released at phi1d's fall
+xrefp_p0 threshold_p0 take_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; up to 60 fF of units and 100 fF of hold, tau about 2 ns at ss_cold, released at phi1d's fall
 xdummy_p0 threshold_p0 take threshold_p0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of xrefp, takes back its channel charge
 xrefn_p0 threshold_p0 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xrefp_n0 threshold_n0 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefp_n0 threshold_n0 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; up to 60 fF of units and 100 fF of hold, tau about 2 ns at ss_cold
 xrefn_n0 threshold_n0 take vrefn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice its dummy, released at phi1d's fall
 xdummy_n0 threshold_n0 untake threshold_n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half of xrefn, takes back its channel charge
 xhold_threshold_p0 threshold_p0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
@@ -70,10 +70,10 @@ xcomparator0 top_p0 top_n0 decide therm0 therm_b0 vdd vss comparator
 * comparator 1, trip at y = -4U
 xsummer1 up un x1p x1n x2p x2n vcm threshold_p1 threshold_p1 vss threshold_n1 threshold_n1 vss
 + top_p1 top_n1 gate_up gate_un phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
-xrefp_p1 threshold_p1 take_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns, released at phi1d's fall
+xrefp_p1 threshold_p1 take_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; up to 60 fF of units and 100 fF of hold, tau about 2 ns at ss_cold, released at phi1d's fall
 xdummy_p1 threshold_p1 take threshold_p1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of xrefp, takes back its channel charge
 xrefn_p1 threshold_p1 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xrefp_n1 threshold_n1 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefp_n1 threshold_n1 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; up to 60 fF of units and 100 fF of hold, tau about 2 ns at ss_cold
 xrefn_n1 threshold_n1 take vrefn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice its dummy, released at phi1d's fall
 xdummy_n1 threshold_n1 untake threshold_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half of xrefn, takes back its channel charge
 xhold_threshold_p1 threshold_p1 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
@@ -83,10 +83,10 @@ xcomparator1 top_p1 top_n1 decide therm1 therm_b1 vdd vss comparator
 * comparator 2, trip at y = -2U
 xsummer2 up un x1p x1n x2p x2n vcm threshold_p2 vss vss threshold_n2 vss vss
 + top_p2 top_n2 gate_up gate_un phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
-xrefp_p2 threshold_p2 take_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns, released at phi1d's fall
+xrefp_p2 threshold_p2 take_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; up to 60 fF of units and 100 fF of hold, tau about 2 ns at ss_cold, released at phi1d's fall
 xdummy_p2 threshold_p2 take threshold_p2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of xrefp, takes back its channel charge
 xrefn_p2 threshold_p2 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
-xrefp_n2 threshold_n2 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefp_n2 threshold_n2 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; up to 60 fF of units and 100 fF of hold, tau about 2 ns at ss_cold
 xrefn_n2 threshold_n2 take vrefn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice its dummy, released at phi1d's fall
 xdummy_n2 threshold_n2 untake threshold_n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half of xrefn, takes back its channel charge
 xhold_threshold_p2 threshold_p2 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
@@ -101,10 +101,10 @@ xcomparator3 top_p3 top_n3 decide therm3 therm_b3 vdd vss comparator
 * comparator 4, trip at y = 2U
 xsummer4 up un x1p x1n x2p x2n vcm threshold_p4 vss vss threshold_n4 vss vss
 + top_p4 top_n4 gate_up gate_un phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
-xrefp_p4 threshold_p4 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefp_p4 threshold_p4 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; up to 60 fF of units and 100 fF of hold, tau about 2 ns at ss_cold
 xrefn_p4 threshold_p4 take vrefn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice its dummy, released at phi1d's fall
 xdummy_p4 threshold_p4 untake threshold_p4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half of xrefn, takes back its channel charge
-xrefp_n4 threshold_n4 take_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns, released at phi1d's fall
+xrefp_n4 threshold_n4 take_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; up to 60 fF of units and 100 fF of hold, tau about 2 ns at ss_cold, released at phi1d's fall
 xdummy_n4 threshold_n4 take threshold_n4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of xrefp, takes back its channel charge
 xrefn_n4 threshold_n4 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 xhold_threshold_p4 threshold_p4 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
@@ -114,10 +114,10 @@ xcomparator4 top_p4 top_n4 decide therm4 therm_b4 vdd vss comparator
 * comparator 5, trip at y = 4U
 xsummer5 up un x1p x1n x2p x2n vcm threshold_p5 threshold_p5 vss threshold_n5 threshold_n5 vss
 + top_p5 top_n5 gate_up gate_un phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
-xrefp_p5 threshold_p5 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefp_p5 threshold_p5 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; up to 60 fF of units and 100 fF of hold, tau about 2 ns at ss_cold
 xrefn_p5 threshold_p5 take vrefn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice its dummy, released at phi1d's fall
 xdummy_p5 threshold_p5 untake threshold_p5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half of xrefn, takes back its channel charge
-xrefp_n5 threshold_n5 take_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns, released at phi1d's fall
+xrefp_n5 threshold_n5 take_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; up to 60 fF of units and 100 fF of hold, tau about 2 ns at ss_cold, released at phi1d's fall
 xdummy_n5 threshold_n5 take threshold_n5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of xrefp, takes back its channel charge
 xrefn_n5 threshold_n5 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 xhold_threshold_p5 threshold_p5 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
@@ -127,10 +127,10 @@ xcomparator5 top_p5 top_n5 decide therm5 therm_b5 vdd vss comparator
 * comparator 6, trip at y = 6U
 xsummer6 up un x1p x1n x2p x2n vcm threshold_p6 threshold_p6 threshold_p6 threshold_n6 threshold_n6 threshold_n6
 + top_p6 top_n6 gate_up gate_un phi1d_boost phi2_b phi2d_boost vdd vss quantizer_summer
-xrefp_p6 threshold_p6 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns
+xrefp_p6 threshold_p6 trial vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; up to 60 fF of units and 100 fF of hold, tau about 2 ns at ss_cold
 xrefn_p6 threshold_p6 take vrefn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice its dummy, released at phi1d's fall
 xdummy_p6 threshold_p6 untake threshold_p6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half of xrefn, takes back its channel charge
-xrefp_n6 threshold_n6 take_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 fF at most, settles in under 1 ns, released at phi1d's fall
+xrefp_n6 threshold_n6 take_b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; up to 60 fF of units and 100 fF of hold, tau about 2 ns at ss_cold, released at phi1d's fall
 xdummy_n6 threshold_n6 take threshold_n6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of xrefp, takes back its channel charge
 xrefn_n6 threshold_n6 trial_b vrefn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same
 xhold_threshold_p6 threshold_p6 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 100 fF against the kickback
@@ -357,7 +357,7 @@ cwire_trial_b trial_b vss 20f ; wire estimate
 .subckt quantizer_take trial phi take take_b vdd vss
 xna take_b phi mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; phi nearest the output, the early edge
 xnb mid trial vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same
-xpa take_b phi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; twelve gates and six dummies, about 40 fF
+xpa take_b phi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; six reference PMOS gates and the take inverter
 xpb take_b trial vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same
 xn take take_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the trial drivers
 xp take take_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; twice the NMOS

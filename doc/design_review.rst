@@ -258,9 +258,67 @@ input switch at ss_cold, ss_hot and ff_cold, and the settling bench at ff_cold a
        vrefp on one side and an NMOS at vrefn on the other, gave way unequally. The trips
        moved inward by up to 0.134 steps at tt with no mismatch.
      - high
-     - An architecture change of the threshold path, not yet reviewed by anyone outside
-       it. The drivers of the trial levels turn off at phi1d's fall, so the threshold
-       nodes float like the bottom plates while the comparators decide, and a dummy of
-       half the released device takes back its channel charge.
+     - An architecture change of the threshold path, reviewed as T1 to T6 below. The
+       drivers of the trial levels turn off at phi1d's fall, so the threshold nodes float
+       like the bottom plates while the comparators decide, and a dummy of half the
+       released device takes back its channel charge.
      - quantizer bench at every corner, quantizer_systematic_trip (run at tt, ss_cold,
        ff_cold and ff_cold_high_rc, not yet at ss_hot)
+
+The change of Q6 was reviewed by a reviewer who had no part in it and saw only the
+specification, the change and the changed cells. The reviewer worked comparator 0 through
+at ss, -40 C and 1.62 V by hand and in one deck of the release logic with all its switches,
+dummies and hold capacitors and ideal phases, without the comparators, and did not simulate
+the fast corner. There the PMOS-held node was 0.82 mV short of vrefp at its release, and
+the dummies took back 91 to 99% of the released channel charge. Gate voltages, the strobe
+path's load and the added power (about 6 uW) gave no finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Nothing makes the comparators wait for the release. The dummies finish about 0.9 ns
+       after the strobe at ss, near the time the comparators' clock rises, and glitches of
+       +2.2 and -2.9 mV on comparator 0's threshold nodes would add while they last.
+     - medium
+     - Not changed. If the trips at the slow corners show it, the comparators' clock is to
+       wait for untake as it waits for the u samplers' gates.
+     - quantizer_systematic_trip at ss_hot and ss_cold (run now)
+   * - T2
+     - The PMOS-held threshold nodes settle with a time constant of about 1.9 ns at ss,
+       -40 C, and are 0.82 mV short at release, 0.0015 steps, which the decision no longer
+       lets them make up.
+     - low
+     - Not changed. A 2 um driver with a 1 um dummy would take a third of it.
+     - quantizer_systematic_trip at ss_cold (run now)
+   * - T3
+     - The comparators' kickback moves the floating threshold nodes with their top plates,
+       by 0.16 to 0.37 of the top plate's swing, and phi2 then needs about 2 ns more to
+       drive them back.
+     - low
+     - None needed by the reviewer's estimate, which leaves at most 0.4 mV at phi2's end.
+     - quantizer bench at every corner (run now)
+   * - T4
+     - With their threshold nodes floating, the outer networks' top plates carry 37 to
+       56 fF instead of 59 fF in the decision, so their kickback and their rise at the
+       comparators' reset grow.
+     - low
+     - Not changed.
+     - yield_comparator_delay at ss_hot and gate_overstress at ff_cold (run now)
+   * - T5
+     - At 1.98 V the NMOS dummy may turn on only 15 to 20 ps after its switch turns off,
+       and its 0.42 um width took back 91% of the charge at ss.
+     - low
+     - Not changed.
+     - quantizer_systematic_trip at ff_cold (run now)
+   * - T6
+     - Two comments described the drivers and the take gate wrongly.
+     - low
+     - Corrected.
+     - none
