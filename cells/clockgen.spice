@@ -81,8 +81,29 @@ Xck_late1 ck ck_late1 vdd vss clockgen_gate_inverter
 Xck_late2 ck_late1 ck_late vdd vss clockgen_gate_inverter
 Xnand_boost1 ck_late s20 boost1_n vdd vss clockgen_nand
 Xnand_boost2 s25 s15 boost2_n vdd vss clockgen_nand
-Xboost_phi1d boost1_n phi1d_boost vcm vdd vss clockgen_booster
-Xboost_phi2d boost2_n phi2d_boost vcm vdd vss clockgen_booster
+Xboost_phi1d boost1_n phi1d_boost lift_level vdd vss clockgen_booster
+Xboost_phi2d boost2_n phi2d_boost lift_level vdd vss clockgen_booster
+
+* Soft start of the boost. The boosters lift their bottom plates to lift_level, which
+* charges slowly from vcm after power-up, so the first boosted clocks stay near vdd while
+* the integrators' outputs are still far below vcm. Once lift_level passes the detector's
+* trip, XMlift_bypass ties it to vcm for the rest of the run.
+XMlift_slow vcm vdd lift_level vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long channel, about 100 kohm into Clift: a few clocks at ss
+XClift lift_level vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+* 1.8 pF reservoir, each lift takes about 0.1 pC from it
+XMdetect_n lift_high_b lift_level vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* strong pull-down against a weak load: trips well below vcm
+XMdetect_p lift_high_b lift_level vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak, long channel, about a microamp with lift_level at vcm
+XMlift_bypass lift_level lift_high_b vcm vcm sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+* as the boosters' XMbottom_in, recharges lift_level within each phase
+cwire_lift_high_b lift_high_b vss 5f
+* wire estimate
 
 cwire_ck ck vss 10f
 * wire estimate
