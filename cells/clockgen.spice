@@ -80,9 +80,28 @@ Xdrive_strobe strobe_n strobe vdd vss clockgen_strobe_driver
 Xck_late1 ck ck_late1 vdd vss clockgen_gate_inverter
 Xck_late2 ck_late1 ck_late vdd vss clockgen_gate_inverter
 Xnand_boost1 ck_late s20 boost1_n vdd vss clockgen_nand
-Xnand_boost2 s25 s15 boost2_n vdd vss clockgen_nand
+Xnand_boost2 s25 s15 waiting boost2_n vdd vss clockgen_aoi
 Xboost_phi1d boost1_n phi1d_boost lift_level vdd vss clockgen_booster
 Xboost_phi2d boost2_n phi2d_boost lift_level vdd vss clockgen_booster
+
+* Power-up hold of phi2d_boost. waiting comes up with vdd and the first clock clears it.
+* Until then phi2d_boost is held on, at about vdd since lift_level is still low, so the
+* bottom plates it resets do not float while the supply ramps.
+XMwait_n1 waiting waiting_b vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak latch, long channels
+XMwait_p1 waiting waiting_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMwait_n2 waiting_b waiting vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMwait_p2 waiting_b waiting vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCwait_up vdd waiting sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+* 50 fF to vdd and to vss set the latch's state as the supply rises
+XCwait_down waiting_b vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XMwait_clear waiting ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* overpowers the latch on the first clock
 
 * Soft start of the boost. The boosters lift their bottom plates to lift_level, which
 * charges slowly from vcm after power-up, so the first boosted clocks stay near vdd while
@@ -373,3 +392,25 @@ XMpb y b mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 cwire_y y vss 2f
 * wire estimate
 .ends clockgen_booster_nor
+
+
+* AND-OR-invert, y = not (a b + c), for the phase decoding with a hold
+.subckt clockgen_aoi a b c y vdd vss
+XMna y a mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* series pair, as in clockgen_nand
+XMnb mid b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnc y c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* hold input, no timing
+XMpa top a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* parallel pair, as in clockgen_nand
+XMpb top b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpc y c top vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+* wide, so the series device barely slows the phase's end
+cwire_top top vss 1f
+.ends clockgen_aoi
