@@ -107,18 +107,18 @@ XMwait_clear waiting ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 * charges slowly from vcm after power-up, so the first boosted clocks stay near vdd while
 * the integrators' outputs are still far below vcm. Once lift_level passes the detector's
 * trip, XMlift_bypass ties it to vcm for the rest of the run.
-XMlift_slow vcm vdd lift_level vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1
+XMlift_slow vcm vdd lift_level vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long channel, a few clocks into Clift at ss. With L=4 the lifts drained it faster than
-* it charged, and it stopped near 0.44 V at ss, 1.62 V, -40 C, below the detector's trip.
+* long channel, a few clocks into Clift at ss. With L=4 and L=2 the lifts drained it as
+* fast as it charged, and it stopped at 0.44 and 0.53 V at ss, 1.62 V, -40 C.
 XClift lift_level vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 * 1.8 pF reservoir, each lift takes about 0.1 pC from it
 XMdetect_n lift_high_b lift_level vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * low threshold, strong against a weak load: trips well below vcm
-XMdetect_p lift_high_b lift_level vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1
+XMdetect_p lift_high_b lift_level vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak, long channel, about a microamp with lift_level at vcm
+* weak, long channel, under a microamp with lift_level at vcm
 XMlift_bypass lift_level lift_high_b vcm vcm sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 * as the boosters' XMbottom_in, recharges lift_level within each phase
