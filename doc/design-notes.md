@@ -59,6 +59,20 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 The g1 trial gained 0.27 ns at ff_cold and no more, because tau is shortest there. Released at the strobe through a minimum inverter and a 1 um NAND, release_b rose only 0.19 ns after the strobe, because a 1 um PMOS carried 20 fF of bootstrap logic. With a 4 um PMOS on that edge it rises 0.08 ns after the strobe at ff_cold and 0.11 ns at tt, the gates pass 0.5 V 0.16 and 0.22 ns after the strobe, and the comparators' clock follows at 0.42 and 0.58 ns. The third trial shortened phi2 to 20.20 ns at ss_cold, under the plan's 20.5 ns, so in the fourth phi1 and phi1d rise two stages later with phi2's and phi2d's fall, and phi2 keeps its width. Read from the ff_cold and tt rawfiles of 9381f3d, phi1 falls 0.16 and 0.28 ns before the strobe, so the u samplers' gates pass 0.5 V 0.32 and 0.50 ns after phi1 falls and 0.14 and 0.23 ns before phi1d falls, away from Cs1's sampling instant and from the decision. The fourth trial is the cell kept. Every settling row held in it at the four corners, with errors of 0.00006% to 0.0044% against 0.5%, a gate stress of 0.076 to 0.092 V over vdd and a lowest boosted level of 2.363 V at ss_cold. `signoff sim signoff/vasmod.toml quantizer --corner ss_hot --samples 0` (schematic, no mismatch) on 31c5a25 and on the cells of ed3f3af read a delay of 3.613 ns against 4.090 ns, an offset of 0.0067 steps for both, every trip within 0.01 mV of the other run's, and a bootstrap stress of vdd + 0.070 V against 0.073 V. The quantizer's 30 mismatch samples and the full whole-circuit bench were not run on it. A 10-clock copy of the whole-circuit bench's ss_cold deck (from `signoff sim signoff/vasmod.toml modulator --corner ss_cold --samples 0`, schematic, with the clock generator of 31c5a25, run by hand in ngspice on one core in 128 s) read the start-up stress on the bench's device scope as before, vdd + 0.391 V on summer 6's x1 sampler in the first clock against 0.379 V, 0.123 V on the second integrator's track switch in the second, and at most 0.084 V in clocks 3 to 10, with the common mode of x1 at 0.71, 0.75, 0.82 and 0.86 V at the first four clock edges.
 
+**A gradual boost left the first clock's overstress on a floating reset plate.** At ss_cold the first clock after the supply ramp put vdd + 0.391 V on summer 6's x1 sampler, because phi1d_boost reached 2.38 V while one side of x1 was still near 0.38 V. The boosters now lift their bottom plates to lift_level instead of vcm. lift_level charges from vcm through a long NMOS into 1.8 pF after power-up, so the first boosted clocks stay near their plain level, and a detector ties it to vcm through a low-threshold PMOS once it passes its trip. A latch set by the supply's rise and cleared by the first clock holds phi2d_boost on until then, so that the bottom plates it resets do not float through the ramp. Each trial ran on a 10-clock copy of the whole-circuit bench's ss_cold deck (from `signoff sim signoff/vasmod.toml modulator --corner ss_cold --samples 0`, schematic, run by hand in ngspice on one core in about 2 minutes), and the gate stress was read over the whole copy on the bench's device scope. The first row is the cell before the change, rerun for this table.
+
+| Trial | Commit | Clock 1 | Clock 2 | Clocks 3 to 10 | lift_level at clock edges 1, 2, 3 and 11 |
+|---|---|---|---|---|---|
+| no soft start | 2fa0efa | 0.391 V, summer 6's x1 sampler | 0.123 V, second integrator's track switch | 0.084 V | vcm |
+| bottom plates lifted to lift_level, charged through L = 4 um | e11fd02 | 0.126 V, summer 6's u reset switch | 0.093 V | 0.089 V | 0.12, 0.25, 0.32, 0.44 V |
+| and phi2d_boost held from power-up to the first clock | 2a383b7 | 0.105 V, the same switch | 0.075 V | 0.089 V | 0.36, 0.40, 0.42, 0.44 V |
+| and L = 2 um with a low-threshold detector | d46847e | 0.104 V, the same switch | 0.076 V | 0.085 V | 0.38, 0.46, 0.49, 0.53 V |
+| and L = 1 um with a detector load of L = 4 um | 8e3be41 | 0.109 V, the same switch | 0.078 V | 0.082 V | 0.43, 0.54, 0.58, 0.89 V |
+
+The figures are over vdd. With L = 4 um and 2 um the lifts drew lift_level down as fast as it charged, so it stopped below the detector's trip and the boosted level stayed low for the whole run. With L = 1 um it trips in the third clock. The common mode of x1 at the first four clock edges read 0.72, 0.73, 0.82 and 0.86 V in the last trial against 0.71, 0.75, 0.82 and 0.86 V without the soft start, so the integrators did not stall as under the fixed hold. The remaining stress is summer 6's u bottom plate. Held on from power-up, the booster never charges its capacitor, so phi2d_boost follows the bottom plate to only 0.77 to 0.89 V through the ramp. The reset switch, whose source is at vcm, stays off, the plate follows the top plates to 1.58 V, and it reaches 1.705 V in the first clock while the switch's gate is at 0 V. The hold has to bring phi2d_boost to vdd during the ramp, not to the bottom plate's level.
+
+The last trial is the cell kept. Copies of the same deck at tt and ff_cold, made from the ss_cold copy with the kit's corner, temperature and supply changed by hand, read at most vdd + 0.072 V at tt in every clock, and at ff_cold vdd + 0.108 V in the first clock on summer 0's x1 reset switch, whose bottom plate reaches 2.06 V while phi2d_boost is at 0 V, and at most 0.076 V in clocks 2 to 10. The same ff_cold copy on 2fa0efa read vdd + 0.188 V on that switch in the first clock and at most 0.078 V after it. `signoff sim signoff/vasmod.toml settling --corner ss_cold --samples 0` on 8e3be41 (schematic) met every settling row, with an error of 0.0019%, a window of 3.848 ns, a gate stress of vdd + 0.091 V and a lowest boosted level of 2.342 V against 2.363 V before, since lift_level settles 6 mV under vcm at ss_cold. At ff_cold the same bench on 8e3be41 met every settling row, with an error of 0.00028%, a window of 0.094 ns against 0.095 ns before, a gate stress of vdd + 0.089 V and a lowest boosted level of 2.697 V. ss_hot, the startup row, power and the full 288-clock bench were not run on it.
+
 ## Integrators and the whole circuit
 
 **The first integrator's offset leaves the headroom.** The settling bench takes the input-referred offset from the settled x1 of its stretched run, where u - v is -4U, +4U and -4U in turn. In `signoff sim signoff/vasmod.toml settling --corner ss_hot --samples 30` (schematic, commit 07a2fcf) it read a mean of +2.5 mV and a sigma of 16.8 mV differential, from -35.3 to +35.6 mV, so 3 sigma is about 50 mV or 0.063 of full scale. An ideal loop of the difference equations in a scratch Python script, outside the project, gave an SQNR at -3 dBFS of 62.6 dB with no offset, 62.0 to 63.2 dB at 50 mV of either sign and 61.4 to 62.1 dB at 150 mV, lost about 2 dB at 200 mV and collapsed at 300 mV, where the quantizer overloads. In the CI run of commit d05a1a1, with the repaired switch drive, the same 30 samples read a sigma of 14.6 mV, from -29.0 to +25.2 mV. The offset was therefore not reduced. Its 3 sigma of both signs is a case of the model.
