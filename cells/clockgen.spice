@@ -80,9 +80,50 @@ Xdrive_strobe strobe_n strobe vdd vss clockgen_strobe_driver
 Xck_late1 ck ck_late1 vdd vss clockgen_gate_inverter
 Xck_late2 ck_late1 ck_late vdd vss clockgen_gate_inverter
 Xnand_boost1 ck_late s20 boost1_n vdd vss clockgen_nand
-Xnand_boost2 s25 s15 boost2_n vdd vss clockgen_nand
-Xboost_phi1d boost1_n phi1d_boost vcm vdd vss clockgen_booster
-Xboost_phi2d boost2_n phi2d_boost vcm vdd vss clockgen_booster
+Xnand_boost2 s25 s15 waiting boost2_n vdd vss clockgen_aoi
+Xboost_phi1d boost1_n phi1d_boost lift_level vdd vss clockgen_booster
+Xboost_phi2d boost2_n phi2d_boost lift_level vdd vss clockgen_booster
+
+* Power-up hold of phi2d_boost. waiting comes up with vdd and the first clock clears it.
+* Until then phi2d_boost is held on, at about vdd since lift_level is still low, so the
+* bottom plates it resets do not float while the supply ramps.
+XMwait_n1 waiting waiting_b vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak latch, long channels
+XMwait_p1 waiting waiting_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMwait_n2 waiting_b waiting vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMwait_p2 waiting_b waiting vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCwait_up vdd waiting sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+* 50 fF to vdd and to vss set the latch's state as the supply rises
+XCwait_down waiting_b vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XMwait_clear waiting ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* overpowers the latch on the first clock
+
+* Soft start of the boost. The boosters lift their bottom plates to lift_level, which
+* charges slowly from vcm after power-up, so the first boosted clocks stay near vdd while
+* the integrators' outputs are still far below vcm. Once lift_level passes the detector's
+* trip, XMlift_bypass ties it to vcm for the rest of the run.
+XMlift_slow vcm vdd lift_level vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long channel, a few clocks into Clift at ss. With L=4 and L=2 the lifts drained it as
+* fast as it charged, and it stopped at 0.44 and 0.53 V at ss, 1.62 V, -40 C.
+XClift lift_level vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+* 1.8 pF reservoir, each lift takes about 0.1 pC from it
+XMdetect_n lift_high_b lift_level vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low threshold, strong against a weak load: trips well below vcm
+XMdetect_p lift_high_b lift_level vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak, long channel, under a microamp with lift_level at vcm
+XMlift_bypass lift_level lift_high_b vcm vcm sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+* as the boosters' XMbottom_in, recharges lift_level within each phase
+cwire_lift_high_b lift_high_b vss 5f
+* wire estimate
 
 cwire_ck ck vss 10f
 * wire estimate
@@ -352,3 +393,25 @@ XMpb y b mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 cwire_y y vss 2f
 * wire estimate
 .ends clockgen_booster_nor
+
+
+* AND-OR-invert, y = not (a b + c), for the phase decoding with a hold
+.subckt clockgen_aoi a b c y vdd vss
+XMna y a mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* series pair, as in clockgen_nand
+XMnb mid b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnc y c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* hold input, no timing
+XMpa top a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* parallel pair, as in clockgen_nand
+XMpb top b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpc y c top vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+* wide, so the series device barely slows the phase's end
+cwire_top top vss 1f
+.ends clockgen_aoi
