@@ -71,7 +71,7 @@ The g1 trial gained 0.27 ns at ff_cold and no more, because tau is shortest ther
 
 The figures are over vdd. With L = 4 um and 2 um the lifts drew lift_level down as fast as it charged, so it stopped below the detector's trip and the boosted level stayed low for the whole run. With L = 1 um it trips in the third clock. The common mode of x1 at the first four clock edges read 0.72, 0.73, 0.82 and 0.86 V in the last trial against 0.71, 0.75, 0.82 and 0.86 V without the soft start, so the integrators did not stall as under the fixed hold. The remaining stress is summer 6's u bottom plate. Held on from power-up, the booster never charges its capacitor, so phi2d_boost follows the bottom plate to only 0.77 to 0.89 V through the ramp. The reset switch, whose source is at vcm, stays off, the plate follows the top plates to 1.58 V, and it reaches 1.705 V in the first clock while the switch's gate is at 0 V. The hold has to bring phi2d_boost to vdd during the ramp, not to the bottom plate's level.
 
-The last trial is the cell kept. Copies of the same deck at tt and ff_cold, made from the ss_cold copy with the kit's corner, temperature and supply changed by hand, read at most vdd + 0.072 V at tt in every clock, and at ff_cold vdd + 0.108 V in the first clock on summer 0's x1 reset switch, whose bottom plate reaches 2.06 V while phi2d_boost is at 0 V, and at most 0.076 V in clocks 2 to 10. The same ff_cold copy on 2fa0efa read vdd + 0.188 V on that switch in the first clock and at most 0.078 V after it. `signoff sim signoff/vasmod.toml settling --corner ss_cold --samples 0` on 8e3be41 (schematic) met every settling row, with an error of 0.0019%, a window of 3.848 ns, a gate stress of vdd + 0.091 V and a lowest boosted level of 2.342 V against 2.363 V before, since lift_level settles 6 mV under vcm at ss_cold. At ff_cold the same bench on 8e3be41 met every settling row, with an error of 0.00028%, a window of 0.094 ns against 0.095 ns before, a gate stress of vdd + 0.089 V and a lowest boosted level of 2.697 V. ss_hot, the startup row, power and the full 288-clock bench were not run on it.
+The last trial is the cell kept. Copies of the same deck at tt and ff_cold, made from the ss_cold copy with the kit's corner, temperature and supply changed by hand, read at most vdd + 0.072 V at tt in every clock, and at ff_cold vdd + 0.108 V in the first clock on summer 0's x1 reset switch, whose bottom plate reaches 2.06 V while phi2d_boost is at 0 V, and at most 0.076 V in clocks 2 to 10. The same ff_cold copy on 2fa0efa read vdd + 0.188 V on that switch in the first clock and at most 0.078 V after it. `signoff sim signoff/vasmod.toml settling --corner ss_cold --samples 0` on 8e3be41 (schematic) met every settling row, with an error of 0.0019%, a window of 3.848 ns, a gate stress of vdd + 0.091 V and a lowest boosted level of 2.342 V against 2.363 V before, since lift_level settles 6 mV under vcm at ss_cold. At ff_cold the same bench on 8e3be41 met every settling row, with an error of 0.00028%, a window of 0.094 ns against 0.095 ns before, a gate stress of vdd + 0.089 V and a lowest boosted level of 2.697 V. At ss_hot a 10-clock copy made the same way read at most vdd + 0.068 V in every clock, with lift_level at 0.52 V at the first clock edge and 0.897 V from the second on, and `signoff sim signoff/vasmod.toml settling --corner ss_hot --samples 0` on 8e3be41 met every settling row, with an error of 0.0044%, a window of 2.922 ns, a gate stress of vdd + 0.076 V and a lowest boosted level of 2.358 V. The startup row, power and the full 288-clock bench were not run on it before the CI run.
 
 ## Integrators and the whole circuit
 
@@ -227,6 +227,8 @@ The series switches halved the drive and left the threshold nodes unsettled at s
 Before the change the same corners read 0.134 steps and 2.59 ns at tt (commit 3195222) and 0.068 steps and 3.53 ns at ss_cold (crossings run of 689e2e2, 64 mV window), so the delays held. The earlier note that put the systematic error on the release of the u switches is superseded. The ss_hot corner and the 30 ss_hot samples were not run on this commit, and the memory of comparator 0 was not looked into in a run. The scratch decks are not part of the project.
 
 A sample cost 957 s of analysis at tt and 1,170 s at ss_cold, one core each, on a machine where other workers ran four to six simulations at the same time. No ss_hot sample was timed and the run time was not cut.
+
+With the u samplers' release at the strobe from the Clocks and switches section merged in (commit 5b1c3f7), `signoff sim signoff/vasmod.toml quantizer --corner ss_hot --samples 0` and `--corner ff_cold` (schematic, no mismatch, run side by side) read 0.0022 and 0.0068 steps, every trip within 2.1 mV of its ideal level at ss_hot, and slowest delays of 3.61 and 1.51 ns. The earlier release brings the comparators' clock closer to the threshold nodes' release, which the independent review of the change (doc/design_review.rst, T1) asked to be checked at the slow corners. At ss_hot it left no mark on the trips.
 
 ## Layout
 
