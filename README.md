@@ -57,13 +57,13 @@ The DWA logic (rtl/dwa.sv, with rst_n and dwa_en) sits beside the analog top `va
 | Block | File | Contents |
 |---|---|---|
 | bias | cells/bias.spice | cascode NMOS mirrors from ibias, vcmi of about 0.3 V from a poly resistor |
-| clockgen | cells/clockgen.spice | non-overlapping phases from taps of one delay line, delayed falling edges, two clock boosters bootstrapped from vcm, comparator strobe |
+| clockgen | cells/clockgen.spice | non-overlapping phases from taps of one delay line, delayed falling edges, two clock boosters bootstrapped from a lift level that rises to vcm over the first clocks after power-up, phi2d_boost held on until the first clock, comparator strobe |
 | bootstrap_switch | cells/bootstrap_switch.spice | input sampling switch with its gate at the input plus vdd |
 | ota1, ota2 | cells/ota1.spice, cells/ota2.spice | fully differential two-stage Miller OTAs, PMOS input folded into NMOS cascodes, switched-capacitor CMFB sensing on the integrating capacitors' side |
 | integrator1 | cells/integrator1.spice | Cs1 = Ci1 = 560 fF, nine 80 fF DAC units per side joined to their references through transmission gates, input and reference switches, OTA1 |
 | integrator2 | cells/integrator2.spice | Cs2 = Ci2 = 100 fF, OTA2 |
 | comparator | cells/comparator.spice | StrongARM latch with NMOS inputs and a NAND SR latch |
-| quantizer | cells/quantizer.spice | seven passive summing networks of 20 fF units with equal threshold capacitance, one bootstrap a side for their u samplers, seven comparators |
+| quantizer | cells/quantizer.spice | seven passive summing networks of 20 fF units with equal threshold capacitance, one bootstrap a side for their u samplers released at the strobe, threshold drivers released at phi1d's fall with half-size dummies, seven comparators |
 | vasmod | cells/vasmod.spice | the analog top |
 | dwa | rtl/dwa.sv | one-hot pointer ring, one AND-OR level from therm to sel, reset released on the second phi1 edge |
 
