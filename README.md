@@ -77,31 +77,32 @@ The first-integrator core (OTA1 with its CMFB, the two bootstrapped input switch
 
 ## Results
 
-Every figure below is from the schematic and comes from one `signoff run signoff/vasmod.toml`, made by `.ci/run` on a clean clone of commit ce45208, which ended in SIGNOFF OPEN. The same run signed off the drawn first-integrator core alone (signoff/integrator1.toml, SIGNOFF PASS), with OTA1's gain of 58.2 to 60.5 dB on its extracted netlist. The model, the DWA bench and flow are not built yet, so their rows stand in signoff/pending.
+Every figure below is from the schematic and comes from one `signoff run signoff/vasmod.toml`, made by `.ci/run` on a clean clone of commit 3012593 (which ended in SIGNOFF FAIL only because signoff/pending still listed yield_comparator_offset, which that run met; the row is removed in the following commit). The same run signed off the drawn first-integrator core alone (signoff/integrator1.toml, SIGNOFF PASS), with OTA1's gain of 58.2 to 60.5 dB on its extracted netlist. The model, the DWA bench and flow are not built yet, so their rows stand in signoff/pending.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
 | function_typ | at most 0.03 FS | mean code 0.2500 FS over the 256 clocks after the first 32, at +0.25 FS | tt |
 | function_corners | at most 0.05 FS | mean code 0.2500 FS at every corner | all four |
-| startup | at most 32 clocks | 4 to 6 clocks from the start of the ramp until both common modes stay within 50 mV of vcm | all four |
-| power_typ | at most 9 mW | 3.63 mW from vdd, the references and vcm | tt |
-| settling | at most 0.5% | at most 0.0042% | all four |
+| startup | at most 32 clocks | 3 to 6 clocks from the start of the ramp until both common modes stay within 50 mV of vcm | all four |
+| power_typ | at most 9 mW | 3.64 mW from vdd, the references and vcm | tt |
+| settling | at most 0.5% | at most 0.0043% | all four |
 | yield_settling | at least 29 of 30 | 30 of 30 settled, worst 0.019% | ss_hot, 30 samples |
-| window | at least 0 ns | -0.34 ns at ff_cold, 0.49 ns at tt, 1.78 and 2.70 ns at ss: unmet | all four |
+| window | at least 0 ns | 0.094 ns at ff_cold, 1.19 ns at tt, 2.92 and 3.84 ns at ss | all four |
 | ota1_gain | at least 46 dB | 58.1 to 60.4 dB | all four |
 | ota1_phase_margin | at least 55 deg | 90.3 to 105.1 deg | all four |
 | ota1_cm_phase_margin | at least 45 deg | 98.7 to 103.7 deg | all four |
 | ota2_phase_margin | at least 55 deg | 70.9 to 76.7 deg | all four |
-| ota2_cm_phase_margin | at least 45 deg | 101.1 to 105.0 deg | all four |
-| gate_overstress | at most vdd + 0.1 V | vdd + 0.076 to 0.092 V in the settling run | all four |
-| boost_level | at least 2.31 V | 2.37 to 2.72 V in the settling run | all four |
-| modulator_gate_overstress | at most vdd + 0.1 V | vdd + 0.076 to 0.080 V at tt, ss_hot and ff_cold, vdd + 0.38 V at ss_cold in the first clock after the supply ramp: unmet | all four |
-| modulator_boost_level | at least 2.31 V | 2.39 to 2.72 V after start-up | all four |
-| yield_comparator_offset | at most 0.125 steps | 0.016 to 0.087 steps in 24 samples; in 5 samples a comparator trips outside the 64 mV search window and reads its edge, 0.14 steps, and sample 22 gives no figure: unmet | ss_hot, 30 samples |
-| yield_comparator_delay | at most 5 ns | 3.99 to 4.25 ns in 18 samples; in 11 samples a delay step did not move its latch and reads the no-decision delay of 25 ns, and sample 22 gives no figure: unmet | ss_hot, 30 samples |
+| ota2_cm_phase_margin | at least 45 deg | 101.0 to 105.0 deg | all four |
+| gate_overstress | at most vdd + 0.1 V | vdd + 0.073 to 0.091 V in the settling run | all four |
+| boost_level | at least 2.31 V | 2.34 to 2.70 V in the settling run | all four |
+| modulator_gate_overstress | at most vdd + 0.1 V | vdd + 0.069 to 0.077 V at tt, ss_hot and ff_cold, vdd + 0.127 V at ss_cold in start-up: unmet | all four |
+| modulator_boost_level | at least 2.31 V | 2.34 to 2.70 V after start-up | all four |
+| yield_comparator_offset | at most 0.125 steps | 0.030 to 0.076 steps | ss_hot, 30 samples |
+| yield_comparator_delay | at most 5 ns | 3.55 to 3.95 ns where both delay steps moved the latch; in samples 1, 6, 15, 20, 24 and 28 comparator 0's latch did not move at one delay step and reads 25 ns: unmet | ss_hot, 30 samples |
+| quantizer_systematic_trip (project row) | at most 0.02 steps with no mismatch | 0.0022 to 0.0068 steps | all four |
 
-signoff/pending says what is known of each miss. The bench checked at every clock that the DAC selected as many units as therm had ones. The first-integrator core's settling rows were also run once on its extracted netlist, outside CI, and missed, as doc/design-notes.md records.
+signoff/pending says what is known of each miss. The bench checked at every clock that the DAC selected as many units as therm had ones. The first-integrator core's settling rows were also run on its extracted netlist, outside CI, and missed, as doc/design-notes.md records.
 
 ## Run time
 
-The run above took 108 minutes of wall time on 8 cores, and its benches 808 minutes of CPU, against the 200 that would let CI end within 120 minutes on 2 cores. The quantizer's 30 samples took 512 minutes (up to 22 minutes a sample under that load, against the 3 budgeted), the whole-circuit bench 206 minutes over its four corners (up to 59 minutes a corner, 12 s of CPU a clock under that load, against 4), the 34 settling runs 89 minutes, and the ota1 and ota2 decks under a minute. `make typ` runs the tt corner alone. A copy of its deck took 6.8 s of CPU a clock on one core of a loaded machine (doc/design-notes.md, the tolerance comparison), so it takes about 35 minutes of one core. `.ci/run` prints each bench's runs, total and longest time through `python3 -m vasmod_measure.bench_times`, which takes them from the file times of the run folders, because report.json keeps only the time of each check and decks with a .control block print no elapsed time.
+The run above took 144 minutes of wall time on 8 cores, and its benches 1,094 minutes of CPU, against the 200 that would let CI end within 120 minutes on 2 cores. The quantizer's 30 samples and four corners took 621 minutes (up to 21 minutes a run, against the 3 budgeted), the whole-circuit bench 294 minutes over its four corners (up to 77 minutes a corner, about 10 s of CPU a clock, against 4), the 34 settling runs 176 minutes, and the ota1 and ota2 decks about 2 minutes. Part of that run shared the machine with six other quantizer runs, which lengthened the settling and whole-circuit figures. `make typ` runs the tt corner alone, which took 9.1 s of CPU a clock on one core of a loaded machine in the bypass comparison of doc/design-notes.md, so about 45 minutes of one core. `.ci/run` prints each bench's runs, total and longest time through `python3 -m vasmod_measure.bench_times`, which takes them from the file times of the run folders, because report.json keeps only the time of each check and decks with a .control block print no elapsed time.

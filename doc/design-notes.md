@@ -230,6 +230,8 @@ A sample cost 957 s of analysis at tt and 1,170 s at ss_cold, one core each, on 
 
 With the u samplers' release at the strobe from the Clocks and switches section merged in (commit 5b1c3f7), `signoff sim signoff/vasmod.toml quantizer --corner ss_hot --samples 0` and `--corner ff_cold` (schematic, no mismatch, run side by side) read 0.0022 and 0.0068 steps, every trip within 2.1 mV of its ideal level at ss_hot, and slowest delays of 3.61 and 1.51 ns. The earlier release brings the comparators' clock closer to the threshold nodes' release, which the independent review of the change (doc/design_review.rst, T1) asked to be checked at the slow corners. At ss_hot it left no mark on the trips.
 
+**The outermost comparator's memory outlived the threshold release.** In the CI run of 3012593 (`signoff run`, schematic, 30 ss_hot samples, 128 mV window) every sample read an offset of 0.031 to 0.076 steps against 0.125, where the run of ce45208 read up to 0.087 steps and five samples at the window's edge. The delays read 3.55 to 3.95 ns wherever both delay steps moved their latch, but in samples 1, 6, 15, 20, 24 and 28 comparator 0's latch stayed where it was at one of the two steps, 1 mV either side of the trip point that its own search had just found, so those samples took the no-decision delay of 25 ns. The other six comparators moved their latches in every sample. The figures were read from the run's rawfiles with the bench's own measurement while the run went on. The memory is therefore not the threshold nodes' unequal recovery, and its cause is still not found.
+
 ## Layout
 
 **Via landings under the minimum area.** Where a met2 track met a met4 spine, the met3 landing was 0.4 by 0.4 um, under the 0.24 um^2 minimum (met3.6), which gave 162 errors in Magic and 54 in the kit's KLayout deck. The spines are 0.7 um apart, so the landing stays 0.4 um wide and is now 0.62 um long.
