@@ -414,4 +414,5 @@ XMpc y c top vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
 * wide, so the series device barely slows the phase's end
 cwire_top top vss 1f
+* wire estimate
 .ends clockgen_aoi

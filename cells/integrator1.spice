@@ -19,7 +19,7 @@ xrefn reference select_b vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 
 cwire_outer outer vss 8f
 * bottom-plate parasitic and wire estimate
-cwire_reference reference vss 2f
+cwire_reference reference vss 2f ; wire estimate
 .ends dac_unit
 
 * DAC connect gating. connect rises with the boosted phi2d, which resets up, so that the
@@ -67,7 +67,7 @@ cwire_connect_b connect_b vss 20f
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=2.16 ps=2.16
 * drives one reference inverter and the next inverter
-cwire_out out vss 2f
+cwire_out out vss 2f ; wire estimate
 .ends sel_inverter
 
 .subckt integrator1 vinp vinn up un ota_outp ota_outn x1p x1n vcm vcmi vrefp vrefn
@@ -178,4 +178,5 @@ cwire_x1p x1p vss 20f
 cwire_x1n x1n vss 20f
 cwire_outp ota_outp vss 5f
 cwire_outn ota_outn vss 5f
+* plates and OTA outputs, estimate
 .ends integrator1
