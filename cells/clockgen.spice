@@ -127,8 +127,9 @@ cwire_lift_high_b lift_high_b vss 5f
 
 cwire_ck ck vss 10f
 * wire estimate
-cdamp_s1 s1 vss 3f
-* ck's fast edges reach s1 through the first stage's gate, 0.1 V beyond the rails without it
+XCdamp_s1 s1 vss sky130_fd_pr__cap_mim_m3_1 W=1.1 L=1.1 MF=1
+* 3.1 fF, 2.4 to 3.8 fF over the corners. ck's fast edges reach s1 through the first stage's
+* gate, vdd + 0.093 V at ff_cold without it and vdd + 0.082 V with it.
 cwire_clk_b clk_b vss 2f
 * wire estimate
 cwire_phi1_n phi1_n vss 5f

@@ -322,3 +322,21 @@ path's load and the added power (about 6 uW) gave no finding.
      - low
      - Corrected.
      - none
+
+A reading of the cells against the specification's rule on ideal elements found the case
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A plain 3 fF capacitor, no kit device, damped the clock generator's first delay tap.
+     - low
+     - A 3.1 fF cap_mim_m3_1.
+     - tests/test_kit_devices.py, gate_overstress at every corner (runs now)

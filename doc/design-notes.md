@@ -42,6 +42,17 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Long-channel delay stages overshot the rails.** Their gate-to-drain capacitance coupled each edge back 0.14 to 0.19 V past vdd and vss, which the gate stress check counts. The stage now takes its delay from long series devices whose gates sit at the rails, behind short input devices, and nodes of 1 to 2 fF carry their wire estimates of at least 3 fF.
 
+**An ideal capacitor damped the first delay tap.** ck's fast edges reach s1 through the first stage's gate, and a plain 3 fF capacitor on s1 held it near the rails. No kit device stood for it, against the specification's rule that no ideal element stands in the IP's analog blocks, and no check read the cells for such elements. tests/test_kit_devices.py now fails on any plain element in cells/ other than a capacitor named and commented as a wire estimate, and s1 carries a 1.1 by 1.1 um cap_mim_m3_1 of 3.1 fF at typical, 2.4 fF with the kit's low capacitors and 3.8 fF with its high ones. Each variant ran on the cells of 86e8b95 with only s1's capacitor changed, through `signoff sim signoff/vasmod.toml settling --corner ff_cold` (schematic) and a 10-clock copy of the whole-circuit bench's ss_cold deck (from `signoff sim signoff/vasmod.toml modulator --corner ss_cold --samples 0`, schematic, run by hand in ngspice on one core), whose gate stress is read on the bench's device scope.
+
+| s1's capacitor | s1 at ff_cold | Window at ff_cold | Settling gate stress at ff_cold | Whole-circuit stress at ss_cold, ramp and first clock | Clocks 2 to 11 |
+|---|---|---|---|---|---|
+| ideal 3 fF | vdd + 0.080 V | 0.0937 ns | vdd + 0.0893 V | vdd + 0.127 V | vdd + 0.087 V |
+| none | vdd + 0.093 V | not measured | not measured | vdd + 0.123 V | vdd + 0.088 V |
+| MIM, 1.1 by 1.1 um | vdd + 0.082 V | 0.0922 ns | vdd + 0.0893 V | vdd + 0.115 V | vdd + 0.085 V |
+| MIM, 1.3 by 1.3 um | vdd + 0.079 V | 0.0935 ns | vdd + 0.0893 V | vdd + 0.128 V | vdd + 0.089 V |
+
+The 1.1 um capacitor is the one kept, as it is nearest 3 fF at typical. The start-up stress on summer 6's u reset switch moves by a tenth between variants that change only a few femtofarads on s1, so it is sensitive to the edges' timing rather than set by this capacitor. The copy with the ideal capacitor read the same vdd + 0.127 V as the full bench in the CI run of 3012593.
+
 **The input bootstrap's bottom plate fell to -0.4 V at turn-on.** It floated while the top plate shared its charge with the gate, which put 0.40 V over vdd on a device. An 8 um NMOS now holds it for five gate delays, and the gate pull-down waits one gate after the phase falls.
 
 **Operating-point inductors stalled the transient.** A 1 TH inductor, used to give floating nodes their DC level, stopped the settling run at the first clock edge. 1 kH works and passes under 1e-18 C during the run.
