@@ -51,7 +51,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 | MIM, 1.1 by 1.1 um | vdd + 0.082 V | 0.0922 ns | vdd + 0.0893 V | vdd + 0.115 V | vdd + 0.085 V |
 | MIM, 1.3 by 1.3 um | vdd + 0.079 V | 0.0935 ns | vdd + 0.0893 V | vdd + 0.128 V | vdd + 0.089 V |
 
-The 1.1 um capacitor is the one kept, as it is nearest 3 fF at typical. The start-up stress on summer 6's u reset switch moves by a tenth between variants that change only a few femtofarads on s1, so it is sensitive to the edges' timing rather than set by this capacitor. The copy with the ideal capacitor read the same vdd + 0.127 V as the full bench in the CI run of 3012593.
+The 1.1 um capacitor is the one kept, as it is nearest 3 fF at typical. The start-up stress on summer 6's u reset switch moves by a tenth between variants that change only a few femtofarads on s1, so it is sensitive to the edges' timing rather than set by this capacitor. The copy with the ideal capacitor read the same vdd + 0.127 V as the full bench in the CI run of 3012593. On the extracted first-integrator core at ff_cold (`signoff sim` on a copy of signoff/vasmod.toml with the drawn cells' layout keys, `--samples 0`), the kept capacitor moved the window from -0.099 to -0.103 ns, the gate stress on the phi1d booster's bottom_in device from vdd + 0.242 to 0.241 V and the error from 0.106 to 0.108%, and left the boosted level at 2.47 V.
 
 **The input bootstrap's bottom plate fell to -0.4 V at turn-on.** It floated while the top plate shared its charge with the gate, which put 0.40 V over vdd on a device. An 8 um NMOS now holds it for five gate delays, and the gate pull-down waits one gate after the phase falls.
 
