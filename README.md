@@ -77,7 +77,7 @@ The first-integrator core (OTA1 with its CMFB, the two bootstrapped input switch
 
 ## Results
 
-Every figure below is from the schematic and comes from one `signoff run signoff/vasmod.toml`, made by `.ci/run` on a clean clone of commit 8bbbbdf (which ended in SIGNOFF FAIL only because yield_comparator_offset, met in every sample of earlier runs, failed in one sample and was not on signoff/pending; the following commit lists it). The same run signed off the drawn first-integrator core alone (signoff/integrator1.toml, SIGNOFF PASS), with OTA1's gain of 58.2 to 60.5 dB on its extracted netlist. The model, the DWA bench and flow are not built yet, so their rows stand in signoff/pending.
+Every figure below is from the schematic and comes from one `signoff run signoff/vasmod.toml`, made by `.ci/run` on a clean clone of commit 8bbbbdf (which ended in SIGNOFF FAIL only because yield_comparator_offset, met in every sample of the CI run of 3012593, failed in one sample and was not on signoff/pending; the following commit lists it). The same run signed off the drawn first-integrator core alone (signoff/integrator1.toml, SIGNOFF PASS), with OTA1's gain of 58.2 to 60.5 dB on its extracted netlist. The model, the DWA bench and flow are not built yet, so their rows stand in signoff/pending.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|

@@ -53,7 +53,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 The 1.1 um capacitor is the one kept, as it is nearest 3 fF at typical. The start-up stress on summer 6's u reset switch moves by a tenth between variants that change only a few femtofarads on s1, so it is sensitive to the edges' timing rather than set by this capacitor. The copy with the ideal capacitor read the same vdd + 0.127 V as the full bench in the CI run of 3012593. On the extracted first-integrator core at ff_cold (`signoff sim` on a copy of signoff/vasmod.toml with the drawn cells' layout keys, `--samples 0`), the kept capacitor moved the window from -0.099 to -0.103 ns, the gate stress on the phi1d booster's bottom_in device from vdd + 0.242 to 0.241 V and the error from 0.106 to 0.108%, and left the boosted level at 2.47 V. The same runs at tt and ss_cold, with patience = 3 as they shared the machine with a CI run, read a window of 0.90 and 3.31 ns, a gate stress of vdd + 0.180 and 0.178 V, a boosted level of 2.33 and 2.08 V and an error of 0.071 and 0.085% with the kept capacitor, each within 2% of the ideal one's figure. At ss_hot the bench gave no figure with either capacitor, because x1 still moved 0.059 mV at the end of the second integration's stretched phi2.
 
-**The kit capacitor drew the mismatch samples anew.** Its model draws a mismatch number for each instance, and under a fixed seed every device drawn after it then takes other numbers, as a three-instance ngspice deck outside the project showed. The 30 ss_hot samples of the CI run of 8bbbbdf (`.ci/run`, schematic) are therefore a new draw, not the samples of the run of 3012593. In that run the worst settling sample read 0.028% where the run of 3012593 read 0.019%, ss_cold's mean code moved from 0.2500 to 0.2511 FS and its start-up gate stress from vdd + 0.127 to 0.115 V, and comparator 0's memory showed in samples 26 and 28 where it had shown in six. Sample 22 failed the offset row, which every sample of the earlier runs met. Its integrators hold x1 and x2 at 17 and 41 mV, which move y against the quantizer bench's codes by about 57 mV, where the bench's 128 mV window leaves room for about 24 mV. Comparators 5 and 6 then read the same at every trial and take the window's edge, 0.28 steps and 25 ns, while comparators 0 to 4 of that sample read 0.005 to 0.018 steps. A copy of the bench with eight search steps over 256 mV, run by hand on the sample's header and netlist from that run, read 0.049 steps and 3.61 ns for sample 22, and the same 0.056 steps and 3.61 ns for sample 21 as the run itself. In sample 22 the comparators meet the row, and the bench's window is what misses. Keeping the plain capacitor to keep the earlier draw would choose the samples, so the kit device stays.
+**The kit capacitor drew the mismatch samples anew.** Its model draws a mismatch number for each instance, and under a fixed seed every device drawn after it then takes other numbers, as a three-instance ngspice deck outside the project showed. The 30 ss_hot samples of the CI run of 8bbbbdf (`.ci/run`, schematic) are therefore a new draw, not the samples of the run of 3012593. In that run the worst settling sample read 0.028% where the run of 3012593 read 0.019%, ss_cold's mean code moved from 0.2500 to 0.2511 FS and its start-up gate stress from vdd + 0.127 to 0.115 V, and comparator 0's memory showed in samples 26 and 28 where it had shown in six. Sample 22 failed the offset row, which every sample of the run of 3012593 met. Its integrators hold x1 and x2 at 17 and 41 mV, which move y against the quantizer bench's codes by about 57 mV, where the bench's 128 mV window leaves room for about 24 mV. Comparators 5 and 6 then read the same at every trial and take the window's edge, 0.28 steps and 25 ns, while comparators 0 to 4 of that sample read 0.005 to 0.018 steps. A copy of the bench with eight search steps over 256 mV, run by hand on the sample's header and netlist from that run, read 0.049 steps and 3.61 ns for sample 22, and the same 0.056 steps and 3.61 ns for sample 21 as the run itself. In sample 22 the comparators meet the row, and the bench's window is what misses. Keeping the plain capacitor to keep the earlier draw would choose the samples, so the kit device stays.
 
 **The input bootstrap's bottom plate fell to -0.4 V at turn-on.** It floated while the top plate shared its charge with the gate, which put 0.40 V over vdd on a device. An 8 um NMOS now holds it for five gate delays, and the gate pull-down waits one gate after the phase falls.
 
