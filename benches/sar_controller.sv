@@ -1,5 +1,5 @@
 // Trip-point search of the quantizer bench. After two idle decisions it takes each
-// comparator in turn through a 7-step successive approximation over a 128 mV window
+// comparator in turn through an 8-step successive approximation over a 256 mV window
 // whose first trial is the comparator's ideal threshold, then applies the trip point plus and
 // minus 1 mV, in the order that makes the SR latch change state both times. It acts
 // on the falling edge of strobe, when the decisions of the clock are held in the latches.
@@ -12,14 +12,14 @@ module sar_controller (
 );
 
   localparam int IDLE_DECISIONS = 2;
-  localparam int SEARCH_STEPS = 7;
+  localparam int SEARCH_STEPS = 8;
   localparam int LOWEST_BIT = 4;  // 1 mV, the bracket that is left
   localparam logic [14:0] OVERDRIVE = 15'd16;  // 1 mV
 
-  // Window bottoms: 2^14 + (c - 3) x 3657.14 (one step of 228.57 mV) - 1024. The window
-  // reaches 64 mV either side, past the offset limit of 28.6 mV with room for the
-  // integrators' held offsets, which move y against the codes by about 24 mV.
-  logic [14:0] window_bottom [7] = '{15'd4389, 15'd8046, 15'd11703, 15'd15360, 15'd19017, 15'd22674, 15'd26331};
+  // Window bottoms: 2^14 + (c - 3) x 3657.14 (one step of 228.57 mV) - 2048. The window
+  // reaches 128 mV either side, past the offset limit of 28.6 mV with room for the
+  // integrators' held offsets, which moved y against the codes by 57 mV in one mismatch sample.
+  logic [14:0] window_bottom [7] = '{15'd3365, 15'd7022, 15'd10679, 15'd14336, 15'd17993, 15'd21650, 15'd25307};
 
   logic strobe;
   logic [6:0] therm;

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -14,11 +15,11 @@ VDD = 1.8
 GRID = 0.05e-9
 EDGE = 0.1e-9
 RESOLUTION_CODES = 16  # the search stops at 1 mV, 16 DAC steps
-TOP_BIT = 10  # 2^10 DAC steps above the window bottom, the first trial at the ideal threshold
+TOP_BIT = quantizer.SEARCH_STEPS + quantizer.LOWEST_BIT - 1  # the first trial, at the ideal threshold
 
 
 def window_bottom(comparator):
-    return 2 ** 14 + round((comparator - 3) * 3657.142857) - 1024
+    return 2 ** 14 + round((comparator - 3) * 3657.142857) - 2 ** TOP_BIT
 
 
 def search(trip, comparator):
@@ -185,6 +186,15 @@ def test_decisions_out_of_order_fail():
         quantizer.trip_point([0.010, 0.011, 0.0105], [True, False, False])
 
 
+def test_controller_searches_the_measured_window():
+    source = (Path(__file__).resolve().parent.parent / "benches" / "sar_controller.sv").read_text()
+    steps = int(re.search(r"localparam int SEARCH_STEPS = (\d+);", source)[1])
+    lowest = int(re.search(r"localparam int LOWEST_BIT = (\d+);", source)[1])
+    bottoms = [int(code) for code in re.findall(r"15'd(\d+)", re.search(r"window_bottom \[7\] = '\{(.*)\};", source)[1])]
+    assert (steps, lowest) == (quantizer.SEARCH_STEPS, quantizer.LOWEST_BIT)
+    assert bottoms == [window_bottom(comparator) for comparator in range(quantizer.COMPARATORS)]
+
+
 def test_first_trial_is_the_ideal_threshold():
     for comparator in range(quantizer.COMPARATORS):
         levels, _ = search(quantizer.ideal_threshold(comparator), comparator)
@@ -195,10 +205,10 @@ def test_window_covers_a_failing_offset():
     assert quantizer.WINDOW / 2 / STEP > 0.125
 
 
-@pytest.mark.parametrize("shift, edge", [(0.1, 1), (-0.1, -1)])
+@pytest.mark.parametrize("shift, edge", [(0.15, 1), (-0.15, -1)])
 def test_trip_outside_the_window_gives_the_edge(tmp_path, shift, edge):
     trips = list(TRIPS)
-    trips[5] += shift  # 100 mV from its trip, past the window's edge
+    trips[5] += shift  # 150 mV from its trip, past the window's edge
     time, vectors, _ = synthetic(trips, UP, DOWN)
     figures = measure(read_rawfile(write_case(tmp_path / "outside.raw", time, vectors)), VDD)
     threshold = quantizer.ideal_threshold(5)
@@ -210,7 +220,7 @@ def test_trip_outside_the_window_gives_the_edge(tmp_path, shift, edge):
     assert figures["offset_steps_c4"] == pytest.approx(abs(SHARES[4]), abs=0.0025)
 
 
-@pytest.mark.parametrize("above_bottom", [0.3e-3, 127.8e-3])
+@pytest.mark.parametrize("above_bottom", [0.3e-3, 255.8e-3])
 def test_trip_past_the_last_trial_but_between_the_delay_steps(tmp_path, above_bottom):
     # every trial reads the same, but both delay steps move the latch as sent
     trips = list(TRIPS)

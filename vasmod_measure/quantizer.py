@@ -4,8 +4,8 @@ The quantizer is driven as the analog top drives it. benches/sar_controller.sv s
 DAC, which reaches u through the first integrator's input switches with Cs1 and the DAC
 units on the node. The two integrators hold x1 and x2 near zero: their transfer switches
 stay open, so each OTA keeps its hold configuration through every clock. For each
-comparator in turn the controller makes 7 successive-approximation decisions of 1 mV
-resolution in a 128 mV window that starts at the ideal threshold, then applies its result
+comparator in turn the controller makes 8 successive-approximation decisions of 1 mV
+resolution in a 256 mV window that starts at the ideal threshold, then applies its result
 plus and minus 1 mV. The figures here come from the rawfile alone: y and each decision are
 read at the strobe edges. A comparator's trip point is the search's result as run, the
 middle of the two delay steps' levels. Decisions that disagree with each other or with that
@@ -29,7 +29,7 @@ PERIOD = 50e-9
 CLOCK_START = 5e-9
 COMPARATORS = 7
 IDLE_DECISIONS = 2
-SEARCH_STEPS = 7
+SEARCH_STEPS = 8
 LOWEST_BIT = 4  # 16 DAC steps, 1 mV
 DELAY_STEPS = 2  # trip + 1 mV and trip - 1 mV, in either order
 STEPS_PER_COMPARATOR = SEARCH_STEPS + DELAY_STEPS
@@ -37,7 +37,7 @@ DECISIONS = IDLE_DECISIONS + COMPARATORS * STEPS_PER_COMPARATOR
 DAC_BITS = 15
 DAC_LSB = 62.5e-6
 SEARCH_RESOLUTION = 2 ** LOWEST_BIT * DAC_LSB  # 1 mV
-WINDOW = 2 ** (SEARCH_STEPS + LOWEST_BIT) * DAC_LSB  # 128 mV, half of it either side of the ideal threshold
+WINDOW = 2 ** (SEARCH_STEPS + LOWEST_BIT) * DAC_LSB  # 256 mV, half of it either side of the ideal threshold
 DISAGREEMENT_LIMIT = 0.5e-3  # 57 times under the offset limit at y
 NO_DECISION = 25e-9  # the delay of a comparator that never trips: half a clock
 OVERDRIVE = 1e-3
@@ -256,10 +256,10 @@ def dac_lines():
     return "\n".join(lines)
 
 
-# Options after the header, for this bench alone. None is set: with reltol = 3e-4 one trip
-# moved by 0.27 mV against reltol = 1e-4 in ss_hot sample 2, and with 1e-3 the delays of
-# an earlier version of the quantizer moved by up to 0.25 ns.
-OPTIONS = ""
+# Options after the header, for this bench alone. At reltol = 3e-4 a run costs two thirds of
+# one at the configuration's 1e-4, every trip stays within one search step of 1 mV and every
+# delay within 0.035 ns; Gear's method at 1e-3 made the delays up to 0.17 ns shorter.
+OPTIONS = "reltol=3e-4"
 SUMMING_LEVEL = 0.3  # vcmi, where the integrators' summing nodes start
 DUT = ("xdut up un x1p x1n x2p x2n vcm vrefp vrefn\n"
        "+ phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi1d_boost phi2d_boost strobe\n"
