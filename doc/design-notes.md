@@ -122,6 +122,17 @@ The mean codes agree to the last code. The code sequences differ, as they do fro
 
 Bypass saved a quarter of the CPU and kept the mean code within one code step, but it more than doubled the gate stress, a row held at 0.1 V, so it was not taken. The bench's run time stays over its budget.
 
+**KLU gives the same figures once trtol is back.** KLU had been dropped from the whole-circuit bench when it sent an early deck to other codes, before the cosimulation's trtol was set back to 7. It was tried again on copies of the decks of the CI run of 8bbbbdf (schematic, tt, each run by hand in ngspice on one core of a machine running four to eight such copies), with `.option klu` after the header and nothing else changed.
+
+| Deck | CPU with the default solver | CPU with KLU | Figures |
+|---|---|---|---|
+| settling, whole | 164 s | 139 s | error 0.00251% against 0.00250%, window 1.1897 ns both, gate stress vdd + 0.0808 against 0.0811 V |
+| ota1 and ota2, whole | under 2 s | under 2 s | every figure the same to six digits |
+| whole circuit, first 22 clocks | 228 s | 153 s | the same 22 codes, x1 within 1 uV |
+| quantizer, first 12 clocks | 222 s | 167 s | comparator 0's trip and delay the same to 0.1 uV and 0.1 ps |
+
+The configuration now sets KLU for every bench.
+
 **A quantizer run can meet signoff's 30-minute limit.** Six ss_hot samples started by hand beside the CI run of 3012593, fourteen simulations on eight cores, were each stopped at 30 minutes of wall time with about 12 minutes of CPU, and gave no figure. With one run a core a sample takes 17 to 21 minutes, so the quantizer bench has no margin for a slower or shared machine.
 
 **The settling bench keeps reltol = 1e-4.** At 1e-3 its settling error read 0.027% at tt and 0.048% at ff_cold against 0.0024% and 0.0004% at 1e-4 on the same deck, more than the 0.01 percentage points allowed.
@@ -246,6 +257,26 @@ A sample cost 957 s of analysis at tt and 1,170 s at ss_cold, one core each, on 
 With the u samplers' release at the strobe from the Clocks and switches section merged in (commit 5b1c3f7), `signoff sim signoff/vasmod.toml quantizer --corner ss_hot --samples 0` and `--corner ff_cold` (schematic, no mismatch, run side by side) read 0.0022 and 0.0068 steps, every trip within 2.1 mV of its ideal level at ss_hot, and slowest delays of 3.61 and 1.51 ns. The earlier release brings the comparators' clock closer to the threshold nodes' release, which the independent review of the change (doc/design_review.rst, T1) asked to be checked at the slow corners. At ss_hot it left no mark on the trips.
 
 **The outermost comparator's memory outlived the threshold release.** In the CI run of 3012593 (`signoff run`, schematic, 30 ss_hot samples, 128 mV window) every sample read an offset of 0.031 to 0.076 steps against 0.125, where the run of ce45208 read up to 0.087 steps and five samples at the window's edge. The delays read 3.55 to 3.95 ns wherever both delay steps moved their latch, but in samples 1, 6, 15, 20, 24 and 28 comparator 0's latch stayed where it was at one of the two steps, 1 mV either side of the trip point that its own search had just found, so those samples took the no-decision delay of 25 ns. The other six comparators moved their latches in every sample. The figures were read from the run's rawfiles with the bench's own measurement while the run went on. The memory is therefore not the threshold nodes' unequal recovery, and its cause is still not found.
+
+**The search window now spans 256 mV.** The held offsets of the integrators moved y against the bench's codes by 57 mV in ss_hot sample 22 of the CI run of 8bbbbdf, where the 128 mV window left room for about 24 mV. The controller now makes eight search decisions a comparator over 256 mV, 128 mV either side of the ideal threshold, and a run takes 72 clocks in place of 65. tests/test_quantizer.py checks that benches/sar_controller.sv searches the window that the measurement assumes. With it and reltol = 3e-4, `signoff sim signoff/vasmod.toml quantizer` on commit dbd1a68 (schematic, the four corners and 30 ss_hot samples, eight runs at a time on eight cores) read offsets of 0.020 to 0.073 steps in all 30 samples, sample 22 at 0.049 steps, and delays of 3.54 to 3.65 ns in 29. Comparator 0's memory showed in sample 28 alone, where its latch stayed at 0 at the delay step 1 mV above its trip point.
+
+**The quantizer bench runs at reltol = 3e-4.** Its runs cost about 15 minutes of one core against 200 minutes for every bench of a signoff run, so two looser settings were compared on the 256 mV search (schematic, commit dbd1a68 before its tolerance, the header and netlist of the run folders of the CI run of 8bbbbdf, each run by hand with `python3 -m vasmod_measure.quantizer`, eight or nine runs side by side on eight cores, KLU in each).
+
+| Setting | Run | CPU | Largest offset | Slowest comparator | Largest trip move | Largest delay move |
+|---|---|---|---|---|---|---|
+| reltol = 1e-4 | tt | 928 s | 0.0067 steps | 2.299 ns | | |
+| reltol = 3e-4 | tt | 597 s | 0.0023 steps | 2.287 ns | 0.996 mV | 0.017 ns |
+| reltol = 1e-3, Gear | tt | 572 s | 0.0024 steps | 2.212 ns | 0.992 mV | 0.090 ns |
+| reltol = 1e-4 | ss_hot sample 2 | 949 s | 0.0436 steps | 3.556 ns | | |
+| reltol = 3e-4 | ss_hot sample 2 | 655 s | 0.0437 steps | 3.539 ns | 0.009 mV | 0.025 ns |
+| reltol = 1e-4 | ss_hot sample 22 | 916 s | 0.0489 steps | 3.612 ns | | |
+| reltol = 3e-4 | ss_hot sample 22 | 592 s | 0.0490 steps | 3.592 ns | 0.020 mV | 0.035 ns |
+| reltol = 1e-3, Gear | ss_hot sample 22 | 542 s | 0.0493 steps | 3.478 ns | 0.100 mV | 0.156 ns |
+| reltol = 1e-4 | ss_hot sample 26 | 926 s | 0.0360 steps | 3.592 ns | | |
+| reltol = 3e-4 | ss_hot sample 26 | 638 s | 0.0404 steps | 3.603 ns | 0.991 mV | 0.025 ns |
+| reltol = 1e-3, Gear | ss_hot sample 26 | 584 s | 0.0402 steps | 3.476 ns | 0.975 mV | 0.168 ns |
+
+The moves of about 1 mV are one search step. At 3e-4 one comparator whose trip lies near the edge of a 1 mV bracket read the neighbouring bracket, comparator 6 at tt and comparator 5 in sample 26, and every other trip stayed within 0.02 mV. Gear's method at 1e-3 moved four trips of sample 26 by a step. The bench reads trips to 1 mV, so these moves lie within its resolution. The 0.25 mV that an earlier trial allowed was finer than that resolution. Gear's method at 1e-3 made every comparator faster by up to 0.17 ns, which would flatter the delay row, and was not taken. At 3e-4 the delays stayed within 0.035 ns, and ff_cold read 0.0068 steps and 1.502 ns against 0.0068 steps and 1.508 ns in the CI run of 8bbbbdf. The bench now sets reltol = 3e-4, and a run costs two thirds of one at 1e-4. In sample 26 comparator 0's latch moved at both delay steps at every setting, where the 128 mV search of that run had found it stuck.
 
 ## Layout
 
