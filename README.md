@@ -77,7 +77,7 @@ The first-integrator core (OTA1 with its CMFB, the two bootstrapped input switch
 
 ## Results
 
-Every figure below is from the schematic and comes from one `signoff run signoff/vasmod.toml`, made by `.ci/run` on a clean clone of commit 8bbbbdf (which ended in SIGNOFF FAIL only because yield_comparator_offset, met in every sample of the CI run of 3012593, failed in one sample and was not on signoff/pending; the following commit lists it). The same run signed off the drawn first-integrator core alone (signoff/integrator1.toml, SIGNOFF PASS), with OTA1's gain of 58.2 to 60.5 dB on its extracted netlist. The model, the DWA bench and flow are not built yet, so their rows stand in signoff/pending.
+Every figure below is from the schematic and comes from one `signoff run signoff/vasmod.toml`, made by `.ci/run` on a clean clone of commit bbe5a2d, which ended in SIGNOFF OPEN. The same run signed off the drawn first-integrator core alone (signoff/integrator1.toml, SIGNOFF PASS), with OTA1's gain of 58.2 to 60.5 dB on its extracted netlist. The model, the DWA bench and flow are not built yet, so their rows stand in signoff/pending.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -85,24 +85,24 @@ Every figure below is from the schematic and comes from one `signoff run signoff
 | function_corners | at most 0.05 FS | mean code 0.2500 FS at tt, ss_hot and ff_cold, 0.2511 FS at ss_cold | all four |
 | startup | at most 32 clocks | 3 to 6 clocks from the start of the ramp until both common modes stay within 50 mV of vcm | all four |
 | power_typ | at most 9 mW | 3.64 mW from vdd, the references and vcm | tt |
-| settling | at most 0.5% | at most 0.0043% | all four |
-| yield_settling | at least 29 of 30 | 30 of 30 settled, worst 0.028% | ss_hot, 30 samples |
+| settling | at most 0.5% | at most 0.0044% | all four |
+| yield_settling | at least 29 of 30 | 30 of 30 settled, worst 0.027% | ss_hot, 30 samples |
 | window | at least 0 ns | 0.092 ns at ff_cold, 1.19 ns at tt, 2.93 and 3.86 ns at ss | all four |
 | ota1_gain | at least 46 dB | 58.1 to 60.4 dB | all four |
 | ota1_phase_margin | at least 55 deg | 90.3 to 105.1 deg | all four |
 | ota1_cm_phase_margin | at least 45 deg | 98.7 to 103.7 deg | all four |
 | ota2_phase_margin | at least 55 deg | 70.9 to 76.7 deg | all four |
 | ota2_cm_phase_margin | at least 45 deg | 101.0 to 105.0 deg | all four |
-| gate_overstress | at most vdd + 0.1 V | vdd + 0.073 to 0.093 V in the settling run | all four |
+| gate_overstress | at most vdd + 0.1 V | vdd + 0.073 to 0.091 V in the settling run | all four |
 | boost_level | at least 2.31 V | 2.34 to 2.70 V in the settling run | all four |
-| modulator_gate_overstress | at most vdd + 0.1 V | vdd + 0.069 to 0.077 V at tt, ss_hot and ff_cold, vdd + 0.115 V at ss_cold in start-up: unmet | all four |
+| modulator_gate_overstress | at most vdd + 0.1 V | vdd + 0.069 to 0.077 V at tt, ss_hot and ff_cold, vdd + 0.119 V at ss_cold in start-up: unmet | all four |
 | modulator_boost_level | at least 2.31 V | 2.34 to 2.70 V after start-up | all four |
-| yield_comparator_offset | at most 0.125 steps | 0.020 to 0.073 steps in 29 samples; in sample 22 comparators 5 and 6 did not trip inside the bench's 128 mV window and read its edge, 0.28 steps: unmet | ss_hot, 30 samples |
-| yield_comparator_delay | at most 5 ns | 3.56 to 3.67 ns in 27 samples; comparator 0's latch did not move at one delay step in samples 26 and 28, and comparators 5 and 6 of sample 22 did not trip inside the window, so these read 25 ns: unmet | ss_hot, 30 samples |
+| yield_comparator_offset | at most 0.125 steps | 0.020 to 0.073 steps | ss_hot, 30 samples |
+| yield_comparator_delay | at most 5 ns | 3.54 to 3.65 ns in 29 samples; comparator 0's latch did not move at one delay step in sample 28, which reads 25 ns: unmet | ss_hot, 30 samples |
 | quantizer_systematic_trip (project row) | at most 0.02 steps with no mismatch | 0.0022 to 0.0068 steps | all four |
 
 signoff/pending says what is known of each miss. The bench checked at every clock that the DAC selected as many units as therm had ones. The first-integrator core's settling rows were also run on its extracted netlist, outside CI, and missed, as doc/design-notes.md records.
 
 ## Run time
 
-The run above took 165 minutes of wall time on 8 cores, and its benches 1,246 minutes of CPU, against the 200 that would let CI end within 120 minutes on 2 cores. The quantizer's 30 samples and four corners took 812 minutes (up to 27 minutes a run, against the 3 budgeted), the whole-circuit bench 286 minutes over its four corners (up to 78 minutes a corner, about 16 s of CPU a clock, against 4), the 34 settling runs 148 minutes, and the ota1 and ota2 decks about 1 minute. In its first 46 minutes the run shared the machine with six settling runs of the extracted core, at low priority for 36 of them, and in its last 18 minutes with two quantizer runs, which lengthened these figures. `make typ` runs the tt corner alone, which took 9.1 s of CPU a clock on one core of a loaded machine in the bypass comparison of doc/design-notes.md, so about 45 minutes of one core. `.ci/run` prints each bench's runs, total and longest time through `python3 -m vasmod_measure.bench_times`, which takes them from the file times of the run folders, because report.json keeps only the time of each check and decks with a .control block print no elapsed time.
+The run above took 69 minutes of wall time on 8 cores, and its benches 519 minutes of CPU, against the 200 that would let CI end within 120 minutes on 2 cores. The quantizer's 30 samples and four corners took 287 minutes (up to 10.5 minutes a run, against the 3 budgeted), the whole-circuit bench 147 minutes over its four corners (up to 40 minutes a corner, about 8 s of CPU a clock, against 4), the 34 settling runs 83 minutes, and the ota1 and ota2 decks about 1.5 minutes. The CI run of 8bbbbdf took 1,246 minutes of CPU. KLU in every bench and reltol = 3e-4 in the quantizer bench made most of the difference, as doc/design-notes.md records. `make typ` runs the tt corner alone, up to 40 minutes of one core as in the run above. `.ci/run` prints each bench's runs, total and longest time through `python3 -m vasmod_measure.bench_times`, which takes them from the file times of the run folders, because report.json keeps only the time of each check and decks with a .control block print no elapsed time.

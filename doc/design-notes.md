@@ -53,7 +53,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 The 1.1 um capacitor is the one kept, as it is nearest 3 fF at typical. The start-up stress on summer 6's u reset switch moves by a tenth between variants that change only a few femtofarads on s1, so it is sensitive to the edges' timing rather than set by this capacitor. The copy with the ideal capacitor read the same vdd + 0.127 V as the full bench in the CI run of 3012593. On the extracted first-integrator core at ff_cold (`signoff sim` on a copy of signoff/vasmod.toml with the drawn cells' layout keys, `--samples 0`), the kept capacitor moved the window from -0.099 to -0.103 ns, the gate stress on the phi1d booster's bottom_in device from vdd + 0.242 to 0.241 V and the error from 0.106 to 0.108%, and left the boosted level at 2.47 V. The same runs at tt and ss_cold, with patience = 3 as they shared the machine with a CI run, read a window of 0.90 and 3.31 ns, a gate stress of vdd + 0.180 and 0.178 V, a boosted level of 2.33 and 2.08 V and an error of 0.071 and 0.085% with the kept capacitor, each within 2% of the ideal one's figure. At ss_hot the bench gave no figure with either capacitor, because x1 still moved 0.059 mV at the end of the second integration's stretched phi2.
 
-**The kit capacitor drew the mismatch samples anew.** Its model draws a mismatch number for each instance, and under a fixed seed every device drawn after it then takes other numbers, as a three-instance ngspice deck outside the project showed. The 30 ss_hot samples of the CI run of 8bbbbdf (`.ci/run`, schematic) are therefore a new draw, not the samples of the run of 3012593. In that run the worst settling sample read 0.028% where the run of 3012593 read 0.019%, ss_cold's mean code moved from 0.2500 to 0.2511 FS and its start-up gate stress from vdd + 0.127 to 0.115 V, and comparator 0's memory showed in samples 26 and 28 where it had shown in six. Sample 22 failed the offset row, which every sample of the run of 3012593 met. Its integrators hold x1 and x2 at 17 and 41 mV, which move y against the quantizer bench's codes by about 57 mV, where the bench's 128 mV window leaves room for about 24 mV. Comparators 5 and 6 then read the same at every trial and take the window's edge, 0.28 steps and 25 ns, while comparators 0 to 4 of that sample read 0.005 to 0.018 steps. A copy of the bench with eight search steps over 256 mV, run by hand on the sample's header and netlist from that run, read 0.049 steps and 3.61 ns for sample 22, and the same 0.056 steps and 3.61 ns for sample 21 as the run itself. In sample 22 the comparators meet the row, and the bench's window is what misses. Keeping the plain capacitor to keep the earlier draw would choose the samples, so the kit device stays.
+**The kit capacitor drew the mismatch samples anew.** Its model draws a mismatch number for each instance, and under a fixed seed every device drawn after it then takes other numbers, as a three-instance ngspice deck outside the project showed. The 30 ss_hot samples of the CI run of 8bbbbdf (`.ci/run`, schematic) are therefore a new draw, not the samples of the run of 3012593. In that run the worst settling sample read 0.028% where the run of 3012593 read 0.019%, ss_cold's mean code moved from 0.2500 to 0.2511 FS and its start-up gate stress from vdd + 0.127 to 0.115 V, and comparator 0's memory showed in samples 26 and 28 where it had shown in six. Sample 22 failed the offset row, which every sample of the run of 3012593 met. Its integrators hold x1 and x2 at 17 and 41 mV, which move y against the quantizer bench's codes by about 57 mV, where the bench's 128 mV window leaves room for about 24 mV. Comparators 5 and 6 then read the same at every trial and take the window's edge, 0.28 steps and 25 ns, while comparators 0 to 4 of that sample read 0.005 to 0.018 steps. A copy of the bench with eight search steps over 256 mV, run by hand on the sample's header and netlist from that run, read 0.049 steps and 3.61 ns for sample 22, and the same 0.056 steps and 3.61 ns for sample 21 as the run itself. In sample 22 the comparators meet the row, and the bench's window is what misses. Keeping the plain capacitor to keep the earlier draw would choose the samples, so the kit device stays. The bench now searches 256 mV, as the quantizer's notes below record.
 
 **The input bootstrap's bottom plate fell to -0.4 V at turn-on.** It floated while the top plate shared its charge with the gate, which put 0.40 V over vdd on a device. An 8 um NMOS now holds it for five gate delays, and the gate pull-down waits one gate after the phase falls.
 
@@ -131,7 +131,7 @@ Bypass saved a quarter of the CPU and kept the mean code within one code step, b
 | whole circuit, first 22 clocks | 228 s | 153 s | the same 22 codes, x1 within 1 uV |
 | quantizer, first 12 clocks | 222 s | 167 s | comparator 0's trip and delay the same to 0.1 uV and 0.1 ps |
 
-The configuration now sets KLU for every bench.
+The configuration now sets KLU for every bench. In the CI run of bbe5a2d (`.ci/run`, schematic) every whole-circuit figure read as in the run of 8bbbbdf but the gate stress at ss_cold, vdd + 0.119 V against 0.115 V on the same reset switch of summer 6 in the ramp and first clock. From the second clock on it read vdd + 0.089 V in both runs.
 
 **A quantizer run can meet signoff's 30-minute limit.** Six ss_hot samples started by hand beside the CI run of 3012593, fourteen simulations on eight cores, were each stopped at 30 minutes of wall time with about 12 minutes of CPU, and gave no figure. With one run a core a sample takes 17 to 21 minutes, so the quantizer bench has no margin for a slower or shared machine.
 
@@ -258,7 +258,7 @@ With the u samplers' release at the strobe from the Clocks and switches section 
 
 **The outermost comparator's memory outlived the threshold release.** In the CI run of 3012593 (`signoff run`, schematic, 30 ss_hot samples, 128 mV window) every sample read an offset of 0.031 to 0.076 steps against 0.125, where the run of ce45208 read up to 0.087 steps and five samples at the window's edge. The delays read 3.55 to 3.95 ns wherever both delay steps moved their latch, but in samples 1, 6, 15, 20, 24 and 28 comparator 0's latch stayed where it was at one of the two steps, 1 mV either side of the trip point that its own search had just found, so those samples took the no-decision delay of 25 ns. The other six comparators moved their latches in every sample. The figures were read from the run's rawfiles with the bench's own measurement while the run went on. The memory is therefore not the threshold nodes' unequal recovery, and its cause is still not found.
 
-**The search window now spans 256 mV.** The held offsets of the integrators moved y against the bench's codes by 57 mV in ss_hot sample 22 of the CI run of 8bbbbdf, where the 128 mV window left room for about 24 mV. The controller now makes eight search decisions a comparator over 256 mV, 128 mV either side of the ideal threshold, and a run takes 72 clocks in place of 65. tests/test_quantizer.py checks that benches/sar_controller.sv searches the window that the measurement assumes. With it and reltol = 3e-4, `signoff sim signoff/vasmod.toml quantizer` on commit dbd1a68 (schematic, the four corners and 30 ss_hot samples, eight runs at a time on eight cores) read offsets of 0.020 to 0.073 steps in all 30 samples, sample 22 at 0.049 steps, and delays of 3.54 to 3.65 ns in 29. Comparator 0's memory showed in sample 28 alone, where its latch stayed at 0 at the delay step 1 mV above its trip point.
+**The search window now spans 256 mV.** The held offsets of the integrators moved y against the bench's codes by 57 mV in ss_hot sample 22 of the CI run of 8bbbbdf, where the 128 mV window left room for about 24 mV. The controller now makes eight search decisions a comparator over 256 mV, 128 mV either side of the ideal threshold, and a run takes 72 clocks in place of 65. tests/test_quantizer.py checks that benches/sar_controller.sv searches the window that the measurement assumes. With it and reltol = 3e-4, `signoff sim signoff/vasmod.toml quantizer` on commit dbd1a68 (schematic, the four corners and 30 ss_hot samples, eight runs at a time on eight cores) read offsets of 0.020 to 0.073 steps in all 30 samples, sample 22 at 0.049 steps, and delays of 3.54 to 3.65 ns in 29. Comparator 0's memory showed in sample 28 alone, where its latch stayed at 0 at the delay step 1 mV above its trip point. The CI run of bbe5a2d, on the same code, read the same figures in every sample.
 
 **The quantizer bench runs at reltol = 3e-4.** Its runs cost about 15 minutes of one core against 200 minutes for every bench of a signoff run, so two looser settings were compared on the 256 mV search (schematic, commit dbd1a68 before its tolerance, the header and netlist of the run folders of the CI run of 8bbbbdf, each run by hand with `python3 -m vasmod_measure.quantizer`, eight or nine runs side by side on eight cores, KLU in each).
 
