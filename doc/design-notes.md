@@ -122,7 +122,7 @@ The mean codes agree to the last code. The code sequences differ, as they do fro
 
 Bypass saved a quarter of the CPU and kept the mean code within one code step, but it more than doubled the gate stress, a row held at 0.1 V, so it was not taken. The bench's run time stays over its budget.
 
-**KLU gives the same figures once trtol is back.** KLU had been dropped from the whole-circuit bench when it sent an early deck to other codes, before the cosimulation's trtol was set back to 7. It was tried again on copies of the decks of the CI run of 8bbbbdf (schematic, tt, each run by hand in ngspice on one core of a machine running four to eight such copies), with `.option klu` after the header and nothing else changed.
+**KLU gives the same figures on the present decks.** KLU had been dropped when it sent an 8-clock copy of an early whole-circuit deck to other codes. It was tried again on copies of the decks of the CI run of 8bbbbdf (schematic, tt, each run by hand in ngspice on one core of a machine running four to eight such copies), with `.option klu` after the header and nothing else changed.
 
 | Deck | CPU with the default solver | CPU with KLU | Figures |
 |---|---|---|---|
@@ -260,7 +260,7 @@ With the u samplers' release at the strobe from the Clocks and switches section 
 
 **The search window now spans 256 mV.** The held offsets of the integrators moved y against the bench's codes by 57 mV in ss_hot sample 22 of the CI run of 8bbbbdf, where the 128 mV window left room for about 24 mV. The controller now makes eight search decisions a comparator over 256 mV, 128 mV either side of the ideal threshold, and a run takes 72 clocks in place of 65. tests/test_quantizer.py checks that benches/sar_controller.sv searches the window that the measurement assumes. With it and reltol = 3e-4, `signoff sim signoff/vasmod.toml quantizer` on commit dbd1a68 (schematic, the four corners and 30 ss_hot samples, eight runs at a time on eight cores) read offsets of 0.020 to 0.073 steps in all 30 samples, sample 22 at 0.049 steps, and delays of 3.54 to 3.65 ns in 29. Comparator 0's memory showed in sample 28 alone, where its latch stayed at 0 at the delay step 1 mV above its trip point. The CI run of bbe5a2d, on the same code, read the same figures in every sample.
 
-**The quantizer bench runs at reltol = 3e-4.** Its runs cost about 15 minutes of one core against 200 minutes for every bench of a signoff run, so two looser settings were compared on the 256 mV search (schematic, commit dbd1a68 before its tolerance, the header and netlist of the run folders of the CI run of 8bbbbdf, each run by hand with `python3 -m vasmod_measure.quantizer`, eight or nine runs side by side on eight cores, KLU in each).
+**The quantizer bench runs at reltol = 3e-4.** A run cost about 15 minutes of one core, so its 34 runs alone overran the 200 minutes budgeted for all benches of a signoff run, and two looser settings were compared on the 256 mV search (schematic, commit dbd1a68 before its tolerance, the header and netlist of the run folders of the CI run of 8bbbbdf, each run by hand with `python3 -m vasmod_measure.quantizer`, eight or nine runs side by side on eight cores, KLU in each).
 
 | Setting | Run | CPU | Largest offset | Slowest comparator | Largest trip move | Largest delay move |
 |---|---|---|---|---|---|---|
@@ -276,7 +276,7 @@ With the u samplers' release at the strobe from the Clocks and switches section 
 | reltol = 3e-4 | ss_hot sample 26 | 638 s | 0.0404 steps | 3.603 ns | 0.991 mV | 0.025 ns |
 | reltol = 1e-3, Gear | ss_hot sample 26 | 584 s | 0.0402 steps | 3.476 ns | 0.975 mV | 0.168 ns |
 
-The moves of about 1 mV are one search step. At 3e-4 one comparator whose trip lies near the edge of a 1 mV bracket read the neighbouring bracket, comparator 6 at tt and comparator 5 in sample 26, and every other trip stayed within 0.02 mV. Gear's method at 1e-3 moved four trips of sample 26 by a step. The bench reads trips to 1 mV, so these moves lie within its resolution. The 0.25 mV that an earlier trial allowed was finer than that resolution. Gear's method at 1e-3 made every comparator faster by up to 0.17 ns, which would flatter the delay row, and was not taken. At 3e-4 the delays stayed within 0.035 ns, and ff_cold read 0.0068 steps and 1.502 ns against 0.0068 steps and 1.508 ns in the CI run of 8bbbbdf. The bench now sets reltol = 3e-4, and a run costs two thirds of one at 1e-4. In sample 26 comparator 0's latch moved at both delay steps at every setting, where the 128 mV search of that run had found it stuck.
+The moves of about 1 mV are one search step. At 3e-4 one comparator whose trip lies near the edge of a 1 mV bracket read the neighbouring bracket, comparator 6 at tt and comparator 5 in sample 26, and every other trip stayed within 0.02 mV. Gear's method at 1e-3 moved four trips of sample 26 by a step. The bench reads trips to 1 mV, so these moves lie within its resolution. The 0.25 mV that an earlier trial allowed was finer than that resolution. Gear's method at 1e-3 made every comparator of these runs faster, by 0.05 to 0.17 ns, which would flatter the delay row, and was not taken. At 3e-4 the delays stayed within 0.035 ns, and ff_cold read 0.0068 steps and 1.502 ns against 0.0068 steps and 1.508 ns in the CI run of 8bbbbdf. The bench now sets reltol = 3e-4, and a run costs two thirds of one at 1e-4. In sample 26 comparator 0's latch moved at both delay steps at every setting, where the 128 mV search of that run had found it stuck.
 
 ## Layout
 
